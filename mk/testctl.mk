@@ -1,0 +1,28 @@
+# testctl, synthesised to sky130_fd_sc_hd cells
+
+TESTCTL_LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
+TESTCTL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+netlists: build/spice/testctl.spice
+
+# Liberty link
+# Yosys scripts expand no environment variables, so syn/testctl.ys reads the
+# kit's Liberty through this link.
+build/syn/$(TESTCTL_LIBERTY):
+	@mkdir -p build/syn
+	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$(TESTCTL_LIBERTY) || \
+	  { echo "no $(TESTCTL_LIBERTY) under $(PDK_ROOT)"; exit 1; }
+	ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$(TESTCTL_LIBERTY) $@
+
+# synthesis
+build/syn/testctl.v: rtl/testctl.sv syn/testctl.ys build/syn/$(TESTCTL_LIBERTY)
+	@rm -f $@
+	yosys -q -l build/syn/testctl.log -s syn/testctl.ys || \
+	  { tail -n 20 build/syn/testctl.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
+
+# SPICE by pin name
+build/spice/testctl.spice: build/syn/testctl.v scripts/cells2spice.py $(TESTCTL_CELLS)
+	@mkdir -p build/spice
+	@rm -f $@
+	$(PYTHON) scripts/cells2spice.py $< --top testctl --cells $(TESTCTL_CELLS) -o $@
