@@ -67,7 +67,7 @@ foreach g 1 2 4 8
   meas tran in_high avg vi from=$&t3 to=$&t4
   let gain_meas = (out_high - out_low)/(in_high - in_low)
   let error_pct = 100*abs(gain_meas/$g - 1)
-  if error_pct > worst
+  if error_pct gt worst
     let worst = error_pct
   end
   echo "gain_$g = $&gain_meas"

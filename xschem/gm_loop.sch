@@ -19,9 +19,10 @@ N drains sink and P drains source, so NB - NA carries gm_ref - gm_replica times 
 T {Integrator: NA and NB are matched diodes, so the replica and reference drains sit at equal
 voltages and drain-induced barrier lowering cancels. MIP1 and MIP2 give 16 uA, more than the
 largest N sink, because a starved diode pulls the N drains into triode and the loop latches
-at full added current. A small pair reads NB - NA onto INT (about 3.4 pF), and MCC holds MCE's drain
+at full added current. A small pair reads NB - NA onto INT (about 0.8 pF), and MCC holds MCE's drain
 near the diode's, since an unequal drain voltage there is an input offset of the loop. Copying the diode
 currents with plain mirrors left an offset of 0.4 uA that moved with INT, 15 % of the signal.} 160 -1530 0 0 0.2 0.2 {}
+T {INT and INTG are one net in core. They are separate ports so the loop gain can be measured at a gate.} 160 -1880 0 0 0.2 0.2 {}
 T {Added current: MADD 40/1 with about 7 kOhm of degeneration gives 0 to 45 uA over INT.
 The steering pair divides it. Half of each share goes to its folding nodes, so the summing
 branches keep their current (FT1 FT2 for N, FB1 FB2 for P).} 160 -1830 0 0 0.2 0.2 {}
@@ -44,6 +45,8 @@ C {devices/ipin.sym} -200 -1640 0 0 {name=p15 lab=VRPL}
 C {devices/opin.sym} -200 -1600 0 0 {name=p16 lab=VSTEER}
 C {devices/opin.sym} -200 -1560 0 0 {name=p17 lab=VTAIL}
 C {devices/ipin.sym} -200 -1520 0 0 {name=p18 lab=VCP}
+C {devices/opin.sym} -200 -1480 0 0 {name=p19 lab=INT}
+C {devices/ipin.sym} -200 -1440 0 0 {name=p20 lab=INTG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MMN L=0.6 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l1 lab=DMN}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=INP}
@@ -275,12 +278,12 @@ C {devices/lab_pin.sym} 1820 -1430 0 1 {name=l252 lab=SDT}
 C {devices/lab_pin.sym} 1780 -1400 0 0 {name=l253 lab=VBN}
 C {devices/lab_pin.sym} 1820 -1370 0 1 {name=l254 lab=VSS}
 C {devices/lab_pin.sym} 1820 -1400 0 1 {name=l255 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1400 0 0 {name=CINT model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -1400 0 0 {name=CINT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -1430 0 1 {name=l181 lab=INT}
 C {devices/lab_pin.sym} 2000 -1370 0 1 {name=l182 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1700 0 0 {name=MADD L=1 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1730 0 1 {name=l183 lab=SC}
-C {devices/lab_pin.sym} 180 -1700 0 0 {name=l184 lab=INT}
+C {devices/lab_pin.sym} 180 -1700 0 0 {name=l184 lab=INTG}
 C {devices/lab_pin.sym} 220 -1670 0 1 {name=l185 lab=SD}
 C {devices/lab_pin.sym} 220 -1700 0 1 {name=l186 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1700 0 0 {name=RDEG L=6 model=res_high_po_0p35 spiceprefix=X mult=1}

@@ -1,0 +1,36 @@
+* noise: input-referred noise at gain 8, mid-supply common mode
+
+.include spice/amprailgain.spice
+
+VDD VDD 0 {vdd}
+VREFS VREFS 0 {vdd/2}
+RVREF VREFS VREF 100
+VIN INS 0 dc {vdd/2} ac 1
+* the source resistor is kept out of the noise figure
+RINP INS INP 1k noisy=0
+VG1 G1S 0 {vdd}
+VG0 G0S 0 {vdd}
+RG1 G1S G1 100
+RG0 G0S G0 100
+VCSN CSNS 0 {vdd}
+RCSN CSNS CSN 100
+RSCK SCK 0 100
+RSDI SDI 0 100
+VRST RSTS 0 {vdd}
+RRST RSTS RSTN 100
+
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+RLOAD OUT VREF 10k
+CLOAD OUT 0 10p
+CTEST ATEST 0 100p
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* one spot with a device summary, so every source is listed
+noise v(out, vref) VIN lin 1 10k 10k 1
+setplot noise1
+write noise.raw
+.endc
+.end

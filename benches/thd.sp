@@ -1,0 +1,33 @@
+* thd: gain 1, 1.3 Vpp at 10 kHz into 10 kOhm and 10 pF
+
+.include spice/amprailgain.spice
+
+VDD VDD 0 {vdd}
+VREFS VREFS 0 {vdd/2}
+RVREF VREFS VREF 100
+VIN INS 0 sin({vdd/2} 0.65 10k)
+RINP INS INP 1k
+RG1 G1 0 100
+RG0 G0 0 100
+VCSN CSNS 0 {vdd}
+RCSN CSNS CSN 100
+RSCK SCK 0 100
+RSDI SDI 0 100
+VRST RSTS 0 {vdd}
+RRST RSTS RSTN 100
+
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+RLOAD OUT VREF 10k
+CLOAD OUT 0 10p
+CTEST ATEST 0 100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* one period to settle, two measured, 200 points a period at most
+tran 0.5u 300u 0 0.5u
+wrdata thd.dat v(out) v(vref)
+.endc
+.end
