@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 LEAVES := input_stage gm_loop output_stage bias fb_string testmux
 
-.PHONY: all netlists clean
+.PHONY: all netlists deps test function signoff results clean
 all: netlists
 
 netlists: $(LEAVES:%=build/spice/%.spice)
@@ -19,6 +19,27 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 include $(wildcard mk/*.mk)
+
+# Python packages the measurements import
+deps: build/deps.stamp
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+# main job: the whole amplifier from power-up at tt, through the gain decode
+function: deps netlists
+	signoff sim signoff/amprailgain.toml function --corner tt
+	@grep '^gain [1248]:' build/signoff/amprailgain.sim.function/spec/function/tt/run.log
+
+signoff: deps netlists
+	signoff run signoff/amprailgain.toml
+
+results:
+	$(PYTHON) scripts/results_table.py
 
 clean:
 	rm -rf build

@@ -71,6 +71,7 @@ foreach g 1 2 4 8
     let worst = error_pct
   end
   echo "gain_$g = $&gain_meas"
+  echo "gain $g: measured $&gain_meas, error $&error_pct %"
   unlet out_low out_high in_low in_high
 end
 echo "gain_err_pct = $&worst"

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Copy the spec table of the last sign-off run into the README."""
+
+import argparse
+import datetime
+import json
+import pathlib
+import subprocess
+import sys
+
+BEGIN = "<!-- results begin -->"
+END = "<!-- results end -->"
+
+
+def commit_line(root):
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "outside a git checkout"
+    state = "with uncommitted changes" if dirty.stdout.strip() else "clean"
+    return f"at commit {head.stdout.strip()} ({state})"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/amprailgain",
+                        help="folder of the sign-off run")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+
+    root = pathlib.Path.cwd()
+    run = pathlib.Path(args.run)
+    table_path = run / "spec" / "table.md"
+    report_path = run / "report.json"
+    for path in (table_path, report_path):
+        if not path.is_file():
+            parser.exit(1, f"results_table: no {path}, run signoff run first\n")
+
+    report = json.loads(report_path.read_text())
+    verdict = report.get("verdict")
+    if verdict is None:
+        parser.exit(1, f"results_table: {report_path} has no verdict\n")
+    table = table_path.read_text().strip()
+    if not table.startswith("| Row |"):
+        parser.exit(1, f"results_table: {table_path} does not start with the table header\n")
+
+    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
+    source = (f"Written by scripts/results_table.py from the spec table of "
+              f"`signoff run signoff/amprailgain.toml` (SIGNOFF {verdict}), run on "
+              f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
+
+    readme = pathlib.Path(args.readme)
+    text = readme.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        parser.exit(1, f"results_table: {readme} needs one {BEGIN} and one {END}\n")
+    before, rest = text.split(BEGIN)
+    _, after = rest.split(END)
+    readme.write_text(f"{before}{BEGIN}\n{source}\n\n{table}\n{END}{after}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
