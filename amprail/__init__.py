@@ -1,5 +1,7 @@
 """Measurements on ngspice results for the amprailgain benches."""
 
+import os
+
 import numpy as np
 
 
@@ -73,3 +75,13 @@ def column(vectors, name, path="data"):
         known = ", ".join(vectors)
         raise MeasurementError(f"{path}: no column {name} (has {known})")
     return vectors[name]
+
+
+def bench_file(path, default_name):
+    """The file given, or the bench's own file in $SIGNOFF_DIR."""
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, default_name)

@@ -1,12 +1,11 @@
 """Input-referred noise and its largest contributors from an ngspice .noise run."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from amprail import MeasurementError
+from amprail import MeasurementError, bench_file
 
 
 def read_ascii_raw(path):
@@ -126,12 +125,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=5, help="contributors listed")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.exit(1, "amprail.noise: no file given and SIGNOFF_DIR is not set\n")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.raw")
     try:
+        path = bench_file(args.file, "noise.raw")
         density, largest = contributors(read_ascii_raw(path), args.frequency, args.count)
     except (MeasurementError, OSError) as error:
         parser.exit(1, f"amprail.noise: {error}\n")

@@ -1,12 +1,11 @@
 """Total harmonic distortion of a sine from an ngspice transient."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from amprail import MeasurementError, column, read_wrdata
+from amprail import MeasurementError, bench_file, column, read_wrdata
 
 
 def thd(time, signal, f0, periods=2, harmonics=10, reference=None):
@@ -96,13 +95,8 @@ def main(argv=None):
     parser.add_argument("--reference", help="column subtracted from the output")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            parser.exit(1, "amprail.thd: no file given and SIGNOFF_DIR is not set\n")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "thd.dat")
-
     try:
+        path = bench_file(args.file, "thd.dat")
         thd_db, vpp = measure_file(path, args.f0, args.periods, args.harmonics,
                                    args.signal, args.reference)
     except (MeasurementError, OSError) as error:

@@ -8,6 +8,7 @@ import pytest
 
 from amprail import MeasurementError
 from amprail.loop import main, measure_file, phase_margin, unity_crossing
+from wrdata import write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 SWEEP = np.logspace(0, 9, 9 * 20 + 1)
@@ -26,14 +27,6 @@ def two_pole_answer(gain, first, second):
     crossing = np.sqrt(squared)
     margin = 180 - np.degrees(np.arctan(crossing / first) + np.arctan(crossing / second))
     return crossing, margin
-
-
-def write_wrdata(path, names, columns):
-    rows = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16s}" for name in names) + "\n")
-        for row in rows:
-            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def write_loop(path, T, f=SWEEP):

@@ -7,6 +7,7 @@ import pytest
 
 from amprail import MeasurementError, read_wrdata
 from amprail.thd import main, measure_file, thd
+from wrdata import write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 F0 = 10e3
@@ -29,14 +30,6 @@ def tone(time, amplitude=AMPLITUDE, second=SECOND, third=THIRD):
     return (0.9 + amplitude * np.sin(w * time + 0.4)
             + second * np.sin(2 * w * time + 1.1)
             + third * np.sin(3 * w * time - 0.7))
-
-
-def write_wrdata(path, names, columns):
-    rows = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16s}" for name in names) + "\n")
-        for row in rows:
-            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 # known answers

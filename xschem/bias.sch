@@ -11,13 +11,14 @@ L = 4 everywhere it is mirrored, for matching and 1/f.} 140 -320 0 0 0.2 0.2 {}
 T {Start-up: MSU1 is a weak always-on pull-up. With no bias current
 SU rises and MSU3 pulls VBP down and VBN up. Once VBN is up,
 MSU2 holds SU low and MSU3 turns off.} 740 -320 0 0 0.2 0.2 {}
-T {Cascode bias: 4 uA into weak diodes (2/4 and 6/4),
+T {Cascode bias: 4 uA into weak diodes (2/4 and 3/4),
 a VGS above the sinks and below the sources} 1140 -820 0 0 0.2 0.2 {}
 T {Translinear class-AB stacks at 4 uA: MFP1 and MFN1 are 1/20 of the
 output devices, MFP2 and MFN2 copy the floating pair. MFP2 in its own
 n-well on NFP, so the stack needs 1.56 V at ss_cold.} 1540 -820 0 0 0.2 0.2 {}
 T {Replica bias string across VDD, about 10 uA.
-VLDM is about 30 mV across RS2 and RS4.
+VLDM is about 25 mV across RS2 and RS4. At 48 mV the N
+transconductors compressed far more than the P ones.
 N replicas near 0.46 VDD, P replicas near 0.39 VDD.} 2140 -820 0 0 0.2 0.2 {}
 T {Estimated wire loads of the bias lines, about 50 fF} 2340 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -800 0 0 {name=p1 lab=VDD}

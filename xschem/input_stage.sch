@@ -16,7 +16,8 @@ T {Fixed tails, 70 % of I0 = 14 uA each,
 mirrored from VBN (4 uA in 25/4) and VBP (4 uA in 40/4)} 560 -300 0 0 0.2 0.2 {}
 T {Summing sources 120/4 and sinks 96/4 at about 15 uA:
 long for output resistance, 480 and 384 um2 for 1/f} 140 -900 0 0 0.2 0.2 {}
-T {Cascodes at L = 1 hold FT 0.25 V below VDD and FB near 0.2 V} 560 -900 0 0 0.2 0.2 {}
+T {Cascodes at L = 1, wide for a low source impedance,
+hold FT about 0.37 V below VDD and FB near 0.2 V at tt} 560 -900 0 0 0.2 0.2 {}
 T {Floating current source, a copy of the class-AB pair
 in output_stage, so X1 and Y1 sit where X2 and Y2 sit.
 MF1 in its own n-well on X1.} 960 -900 0 0 0.2 0.2 {}

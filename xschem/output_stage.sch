@@ -10,7 +10,7 @@ The floating PMOS gate stack needs 1.56 V, so MAB1 sits in its own n-well on X2.
 T {Floating class-AB control, 8/1 and 3/1, biased by the
 translinear stacks in bias (VFP, VFN). MAB1 in its own n-well.} 140 -480 0 0 0.2 0.2 {}
 T {Output pair at L = 0.5 for a high output pole.
-20 times the stack devices: about 80 uA quiescent.} 540 -480 0 0 0.2 0.2 {}
+20 times the stack devices: about 107 uA quiescent at tt.} 540 -480 0 0 0.2 0.2 {}
 T {Miller caps of about 7.7 pF each to X2 and Y2, with about 2 kOhm of
 res_high_po in series against the right-half-plane zero. Miller current
 into the cascode sources cut the cascodes off on a 0.2 V step.} 940 -480 0 0 0.2 0.2 {}

@@ -53,6 +53,32 @@ RSTN must be held low while VDD ramps, because the kit's flip-flops have no powe
 The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. Every figure comes from the schematic netlists, since nothing is drawn yet. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 04:54 UTC at commit 9c0ce68 (clean).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 18.889 | % | ff_hot | 8.9433 | 18.889 | missed on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -64.726 | dB | ff_hot | -83.39 | -64.726 | met on the schematic |
+| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 74.328 | deg | ff_hot | 74.328 | 79.53 | met on the schematic |
+| open-loop DC gain into 10 kOhm | at least 70 | 59.667 | dB | ff_hot | 59.667 | 90.498 | missed on the schematic |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 18.58 | nV/rtHz | ff_hot | 17.95 | 18.58 | met on the schematic |
+| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 1.0532 | mV | tt cmpoint=1, sigma of 30 samples | 0.83853 | 1.0532 | met on the schematic |
+| supply current at typical | at most 360 | 329.93 | uA | tt | 329.93 | 329.93 | met on the schematic |
+| total input gm within 5 % | at most 5 | 18.889 | % | ff_hot | 8.9433 | 18.889 | missed on the schematic (stretch) |
+| THD at gain 1 below -70 dB at typical | at most -70 | -83.39 | dB | tt | -83.39 | -83.39 | met on the schematic (stretch) |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.10377 | % | tt | 0.10377 | 0.10377 | met on the schematic |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.88516 | % | ff_hot | 0.025539 | 0.88516 | met on the schematic |
+| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 72.569 | deg | ff_hot | 72.569 | 79.628 | met on the schematic |
+| phase margin of the constant-gm loop at every common mode | at least 45 | 87.368 | deg | ff_hot | 87.368 | 93.015 | met on the schematic |
+| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 114.91 | kHz | ff_hot | 114.91 | 218.88 | met on the schematic |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | 3.6554 | us | ss_cold | 1.0604 | 3.6554 | met on the schematic |
+| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 |  | % |  |  |  | not measured |
+| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 855.99 | Ohm | ss_cold | 230.46 | 855.99 | met on the schematic |
 <!-- results end -->
 
 ## Tools
