@@ -31,17 +31,17 @@ The plan was reviewed before any design work by working concrete cases through i
      - Plain Miller compensation leaves a right-half-plane zero on the output pole.
      - serious
      - Miller MIM caps to X2 and Y2 with res_high_po nulling resistors. The cascoded form of the first cut went into a limit cycle on large steps (doc/failure_miller_limit_cycle.md).
-     - stability bench at every corner: 74.3 degrees worst at gain 1 (ff_hot).
+     - stability bench at every corner: 64.2 degrees worst at gain 1 (ff_hot).
    * - R5
      - With 20 um2 input devices and 40 um2 sinks, 1/f noise gives about 89 nV/rtHz at gain 8.
      - serious
-     - Input devices of 77 um2 (N) and 288 um2 (P), summing sinks of 384 um2 and sources of 480 um2 at L = 4.
-     - noise bench, which lists the five largest contributors: 18.6 nV/rtHz worst (ff_hot), with the gain-8 string resistor, the summing sinks and the N pair on top at tt.
+     - Input devices of 77 um2 (N) and 288 um2 (P), summing sinks of 600 um2 and sources of 1500 um2 at L = 5.
+     - noise bench, which lists the five largest contributors: 18.5 nV/rtHz worst (ff_hot), with the gain-8 string resistor, the summing sinks and the N pair on top at tt.
    * - R6
      - The offset step between the pairs sets THD at gain 1. Pairs sized only for the offset row give -54 dB at 2 sigma.
      - serious
      - Pair areas above. A THD row over the 30 offset seeds is not built yet.
-     - THD over the 30 seeds at tt (pending: ``thd_offset_seeds``). The nominal thd row is at -64.7 dB worst (ff_hot).
+     - THD over the 30 seeds at tt (pending: ``thd_offset_seeds``). The nominal thd row is at -69.2 dB worst (ff_hot).
    * - R7
      - Quarter-scale replicas read their own offset as gm error, and N and P pairs compress differently at VLDM.
      - serious
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by working concrete cases through i
      - The floating class-AB PMOS with its n-well on VDD needs 1.74 V of gate stack at ss_cold.
      - serious
      - MAB1, MF1 and the stack device MFP2 each sit in their own n-well on their source.
-     - openloop and stability at ss_cold, which print the output currents: 66 uA in each output device at VREF at ss_cold.
+     - openloop and stability at ss_cold, which print the output currents: 47 uA in each output device at VREF at ss_cold.
    * - R9
      - The stability budget used 300 uS where the bias point gives about 450 uS.
      - minor
      - Budget at 450 uS and about 15 pF of Miller capacitance.
-     - stability bench: unity-gain frequency at mid-supply 3.76 MHz at tt, gm bench: 444 uS at tt.
+     - stability bench: unity-gain frequency at mid-supply 3.19 MHz at tt, gm bench: 445 uS at tt.
    * - R10
      - Added tail current drains the summing branches, so the output quiescent current moves from about 62 to 123 uA over common mode.
      - minor
@@ -66,12 +66,12 @@ The plan was reviewed before any design work by working concrete cases through i
      - Gain read against the VREF source gives 7.36 at gain 8.
      - minor
      - Gain is (OUT - VREF)/(INP - VREF) at the pins.
-     - function bench: worst gain error 0.10 % at tt and 0.89 % at ff_hot.
+     - function bench: worst gain error 0.08 % at tt and 0.74 % at ff_hot.
    * - R12
      - Offset judged at mid-supply only misses the single-pair ends.
      - minor
      - The offset row runs at CM = 0.1 V, VDD/2 and VDD-0.1 V.
-     - offset row: 1.05 mV sigma worst, at VDD-0.1 V.
+     - offset row: 1.02 mV sigma worst, at VDD-0.1 V.
    * - R13
      - At ff_hot the P folding nodes must stay at or below 0.15 V at CM = 0.1 V, and the output carries 111 uA there.
      - minor
@@ -95,5 +95,5 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R17
      - A series voltage probe between the gate and INN measures A beta + sRC instead of A beta/(1 + sRC), so it leaves out the INN pole.
      - serious
-     - The probe is placed between the amplifier output, with its load, and the node that feeds the string and the gain-1 gate. The bench also prints the gate-probe reading for comparison: 78.96 against 76.19 degrees at gain 2 (tt), 81.5 against 79.6 (ss_cold), 76.3 against 72.6 (ff_hot).
+     - The probe is placed between the amplifier output, with its load, and the node that feeds the string and the gain-1 gate. The bench also prints the gate-probe reading for comparison: 69.6 against 67.5 degrees at gain 2 (tt), 73.7 against 72.1 (ss_cold), 66.0 against 63.4 (ff_hot).
      - stability bench at every gain and corner.

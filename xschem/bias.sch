@@ -13,7 +13,7 @@ SU rises and MSU3 pulls VBP down and VBN up. Once VBN is up,
 MSU2 holds SU low and MSU3 turns off.} 740 -320 0 0 0.2 0.2 {}
 T {Cascode bias: 4 uA into weak diodes (2/4 and 3/4),
 a VGS above the sinks and below the sources} 1140 -820 0 0 0.2 0.2 {}
-T {Translinear class-AB stacks at 4 uA: MFP1 and MFN1 are 1/20 of the
+T {Translinear class-AB stacks at 4 uA: MFP1 and MFN1 are about 1/18 of the
 output devices, MFP2 and MFN2 copy the floating pair. MFP2 in its own
 n-well on NFP, so the stack needs 1.56 V at ss_cold.} 1540 -820 0 0 0.2 0.2 {}
 T {Replica bias string across VDD, about 10 uA.
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1420 -730 0 1 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l45 lab=VCP}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l46 lab=VCP}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=MFP1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=MFP1 L=0.5 W=4.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l49 lab=NFP}
 C {devices/lab_pin.sym} 1620 -670 0 1 {name=l50 lab=NFP}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1820 -480 0 1 {name=l64 lab=VFN}
 C {devices/lab_pin.sym} 1780 -450 0 0 {name=l65 lab=VFN}
 C {devices/lab_pin.sym} 1820 -420 0 1 {name=l66 lab=NFN}
 C {devices/lab_pin.sym} 1820 -450 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MFN1 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -200 0 0 {name=MFN1 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 1 {name=l68 lab=NFN}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l69 lab=NFN}
 C {devices/lab_pin.sym} 1820 -170 0 1 {name=l70 lab=VSS}

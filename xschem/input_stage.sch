@@ -14,8 +14,9 @@ T {P pair: 288/1, 288 um2 a device for 1/f,
 own n-well on TP.} 140 -600 0 0 0.2 0.2 {}
 T {Fixed tails, 70 % of I0 = 14 uA each,
 mirrored from VBN (4 uA in 25/4) and VBP (4 uA in 40/4)} 560 -300 0 0 0.2 0.2 {}
-T {Summing sources 120/4 and sinks 96/4 at about 15 uA:
-long for output resistance, 480 and 384 um2 for 1/f} 140 -900 0 0 0.2 0.2 {}
+T {Summing sources 300/5 and sinks 120/5 at about 15 uA: long for output
+resistance, 1500 and 600 um2 for 1/f. The sources are wide so their
+saturation voltage leaves the top cascodes room at ff_hot.} 140 -900 0 0 0.2 0.2 {}
 T {Cascodes at L = 1, wide for a low source impedance,
 hold FT about 0.37 V below VDD and FB near 0.2 V at tt} 560 -900 0 0 0.2 0.2 {}
 T {Floating current source, a copy of the class-AB pair
@@ -72,12 +73,12 @@ C {devices/lab_pin.sym} 620 -530 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l22 lab=VBP}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l23 lab=TP}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=4 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=5 W=300 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l26 lab=X1}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l27 lab=FT1}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=4 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=5 W=300 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l30 lab=X1}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l31 lab=FT2}
@@ -102,12 +103,12 @@ C {devices/lab_pin.sym} 1220 -830 0 1 {name=l45 lab=X1}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l46 lab=VFN}
 C {devices/lab_pin.sym} 1220 -770 0 1 {name=l47 lab=Y1}
 C {devices/lab_pin.sym} 1220 -800 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1100 0 0 {name=MNS1 L=4 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1100 0 0 {name=MNS1 L=5 W=120 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1130 0 1 {name=l49 lab=FB1}
 C {devices/lab_pin.sym} 180 -1100 0 0 {name=l50 lab=VBN}
 C {devices/lab_pin.sym} 220 -1070 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 220 -1100 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1100 0 0 {name=MNS2 L=4 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1100 0 0 {name=MNS2 L=5 W=120 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1130 0 1 {name=l53 lab=FB2}
 C {devices/lab_pin.sym} 380 -1100 0 0 {name=l54 lab=VBN}
 C {devices/lab_pin.sym} 420 -1070 0 1 {name=l55 lab=VSS}

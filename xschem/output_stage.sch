@@ -9,8 +9,9 @@ T {Class-AB branch at ss_cold: VSG,P + VGS,N + floating VDS = 0.73 + 0.65 + 0.15
 The floating PMOS gate stack needs 1.56 V, so MAB1 sits in its own n-well on X2.} 160 -660 0 0 0.25 0.25 {}
 T {Floating class-AB control, 8/1 and 3/1, biased by the
 translinear stacks in bias (VFP, VFN). MAB1 in its own n-well.} 140 -480 0 0 0.2 0.2 {}
-T {Output pair at L = 0.5 for a high output pole.
-20 times the stack devices: about 107 uA quiescent at tt.} 540 -480 0 0 0.2 0.2 {}
+T {Output pair at L = 0.5 for a high output pole. MOP is kept narrow
+so its VSG, which sets X2, stays clear of the top cascode at ff_hot.
+About 18 times the stack devices: 77 uA quiescent at tt.} 540 -480 0 0 0.2 0.2 {}
 T {Miller caps of about 7.7 pF each to X2 and Y2, with about 2 kOhm of
 res_high_po in series against the right-half-plane zero. Miller current
 into the cascode sources cut the cascodes off on a 0.2 V step.} 940 -480 0 0 0.2 0.2 {}
@@ -32,7 +33,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l5 lab=X2}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 lab=VFN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l7 lab=Y2}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MOP L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MOP L=0.5 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l10 lab=X2}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l11 lab=OUT}

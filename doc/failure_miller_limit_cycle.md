@@ -4,4 +4,4 @@ The first cut compensated the amplifier with two 7.7 pF MIM caps from OUT to the
 
 A transient of the gain-1 follower at tt (amp and fb_string, input steps of 20 mV, 100 mV, 200 mV, 600 mV and 1.2 V) showed the cause. Steps up to 100 mV settled. From 200 mV up, the Miller current C dV/dt was larger than the bias of the folding nodes, so the cascodes cut off, FT2 and FB2 followed OUT through the caps, and the compensation was lost. The amplifier then stayed in a rail-to-rail oscillation.
 
-We moved the caps to the high-impedance nodes X2 and Y2, each with about 2 kOhm of res_high_po_1p41 (L = 6 um) in series against the right-half-plane zero. The same transient now settles for every step, and the stability bench gives 76 degrees at gain 1 and tt, 74.3 degrees worst over corners. The function bench reads 0.99991 at gain 1.
+We moved the caps to the high-impedance nodes X2 and Y2, each with about 2 kOhm of res_high_po_1p41 (L = 6 um) in series against the right-half-plane zero. The same transient then settled for every step, the stability bench gave 76 degrees at gain 1 and tt, and the function bench read 0.99991 at gain 1. Later changes to the output stage moved the margin, and the README gives the present figures.
