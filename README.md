@@ -53,25 +53,25 @@ RSTN must be held low while VDD ramps, because the kit's flip-flops have no powe
 The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. Every figure comes from the schematic netlists, since nothing is drawn yet. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
-Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 04:54 UTC at commit 9c0ce68 (clean).
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 05:04 UTC at commit 9e79e86 (clean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 18.889 | % | ff_hot | 8.9433 | 18.889 | missed on the schematic |
-| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -64.726 | dB | ff_hot | -83.39 | -64.726 | met on the schematic |
-| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 74.328 | deg | ff_hot | 74.328 | 79.53 | met on the schematic |
-| open-loop DC gain into 10 kOhm | at least 70 | 59.667 | dB | ff_hot | 59.667 | 90.498 | missed on the schematic |
-| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 18.58 | nV/rtHz | ff_hot | 17.95 | 18.58 | met on the schematic |
-| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 1.0532 | mV | tt cmpoint=1, sigma of 30 samples | 0.83853 | 1.0532 | met on the schematic |
-| supply current at typical | at most 360 | 329.93 | uA | tt | 329.93 | 329.93 | met on the schematic |
-| total input gm within 5 % | at most 5 | 18.889 | % | ff_hot | 8.9433 | 18.889 | missed on the schematic (stretch) |
-| THD at gain 1 below -70 dB at typical | at most -70 | -83.39 | dB | tt | -83.39 | -83.39 | met on the schematic (stretch) |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.10377 | % | tt | 0.10377 | 0.10377 | met on the schematic |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.88516 | % | ff_hot | 0.025539 | 0.88516 | met on the schematic |
-| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 72.569 | deg | ff_hot | 72.569 | 79.628 | met on the schematic |
-| phase margin of the constant-gm loop at every common mode | at least 45 | 87.368 | deg | ff_hot | 87.368 | 93.015 | met on the schematic |
+| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 17.628 | % | ff_hot | 8.901 | 17.628 | missed on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -69.162 | dB | ff_hot | -82.774 | -69.162 | met on the schematic |
+| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 64.196 | deg | ff_hot | 64.196 | 68.219 | met on the schematic |
+| open-loop DC gain into 10 kOhm | at least 70 | 61.811 | dB | ff_hot | 61.811 | 89.009 | missed on the schematic |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 18.45 | nV/rtHz | ff_hot | 17.98 | 18.45 | met on the schematic |
+| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 1.0216 | mV | tt cmpoint=1, sigma of 30 samples | 0.79976 | 1.0216 | met on the schematic |
+| supply current at typical | at most 360 | 301.33 | uA | tt | 301.33 | 301.33 | met on the schematic |
+| total input gm within 5 % | at most 5 | 17.628 | % | ff_hot | 8.901 | 17.628 | missed on the schematic (stretch) |
+| THD at gain 1 below -70 dB at typical | at most -70 | -82.774 | dB | tt | -82.774 | -82.774 | met on the schematic (stretch) |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.077176 | % | tt | 0.077176 | 0.077176 | met on the schematic |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.73511 | % | ff_hot | 0.031858 | 0.73511 | met on the schematic |
+| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 63.363 | deg | ff_hot | 63.363 | 72.139 | met on the schematic |
+| phase margin of the constant-gm loop at every common mode | at least 45 | 87.367 | deg | ff_hot | 87.367 | 93.013 | met on the schematic |
 | unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 114.91 | kHz | ff_hot | 114.91 | 218.88 | met on the schematic |
-| bias, loop and output settled after slow and fast supply ramps | at most 50 | 3.6554 | us | ss_cold | 1.0604 | 3.6554 | met on the schematic |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | 3.3211 | us | ss_cold | 0.96331 | 3.3211 | met on the schematic |
 | model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 |  | % |  |  |  | not measured |
 | self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -79,6 +79,7 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 | worst setup slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 855.99 | Ohm | ss_cold | 230.46 | 855.99 | met on the schematic |
+| worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | 768.38 | Ohm | ss_cold | 194.46 | 768.38 | met on the schematic |
 <!-- results end -->
 
 ## Tools
