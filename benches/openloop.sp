@@ -8,7 +8,7 @@ RVREF VREFS VREF 100
 VIN INS VREF dc 0 ac 1
 RINP INS INP 1k
 
-* DC servo: the loop is closed below 0.2 Hz only
+* DC servo: the loop is closed at DC, and at 10 Hz INN is held at VREF
 LSERVO OUT INN 1e12
 CSERVO INN VREF 1
 

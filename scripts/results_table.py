@@ -12,6 +12,12 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 
 
+def head_time(root):
+    result = subprocess.run(["git", "log", "-1", "--format=%ct", "HEAD"], cwd=root,
+                            capture_output=True, text=True)
+    return int(result.stdout) if result.returncode == 0 else None
+
+
 def commit_line(root):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                           capture_output=True, text=True)
@@ -46,7 +52,12 @@ def main(argv=None):
     if not table.startswith("| Row |"):
         parser.exit(1, f"results_table: {table_path} does not start with the table header\n")
 
-    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
+    # the table names HEAD, so a run made before HEAD was committed would be misnamed
+    run_time = report_path.stat().st_mtime
+    committed = head_time(root)
+    if committed is not None and committed >= int(run_time):
+        parser.exit(1, "results_table: the run is older than HEAD, run signoff run again\n")
+    stamp = datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
     source = (f"Written by scripts/results_table.py from the spec table of "
               f"`signoff run signoff/amprailgain.toml` (SIGNOFF {verdict}), run on "
               f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
