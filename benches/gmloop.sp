@@ -1,10 +1,8 @@
-* gmloop: constant-gm loop gain, broken at the gate of the added-current device
-
-.param cmk=2
+* gmloop: constant-gm loop gain by double injection between INT and INTG
 
 * supplies and input
 VDD VDD 0 {vdd}
-VCM CM 0 {0.1 + cmk*(vdd-0.2)/4}
+VCM CM 0 {vdd/2}
 RINP CM INP 1k
 RINN CM INN 1k
 
@@ -12,22 +10,44 @@ RINN CM INN 1k
 VX2 X2 0 {vdd-0.48}
 VY2 Y2 0 0.56
 
-* core as in the core cell, with INT and INTG split by the probe
+* core as in the core cell, with INT and INTG split for the injections
 Xinput VDD 0 INP INN TN TP FT1 FT2 FB1 FB2 X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFP input_stage
 Xloop VDD 0 INP TN TP FT1 FT2 FB1 FB2 VBN VBP VRNH VRNL VRPH VRPL VSTEER VTAIL VCP INT INTG gm_loop
-VPROBE INTG INT dc 0 ac 1
 Xbias VDD 0 VBN VBP VCN VCP VFN VFP VRNH VRNL VRPH VRPL bias
+
+* break at J: VFWD injects the voltage and IINJ the current, and the
+* currents from INT and on to INTG are read in VRET and VFWD
+VRET INT J dc 0
+VFWD J INTG dc 0 ac 1
+IINJ 0 J dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach k 0 1 2 3 4
-  alterparam cmk=$k
-  reset
+let supply = @vdd[dc]
+
+* A positive point is the common mode above VSS, a negative one its drop
+* below VDD, so the points follow each pair's turn-off at every supply.
+* The post script checks for 14 points, so change its --points with this list.
+foreach point 0.1 0.2 0.3 0.4 0.5 0.6 0.75 -0.75 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1
+  let cm = $point
+  set name = "loop_vss+$point"
+  if cm < 0
+    let cm = supply + $point
+    set name = "loop_vdd$point"
+  end
+  alter vcm dc = $&cm
+
+  alter vfwd acmag = 1
+  alter iinj acmag = 0
   ac dec 20 10 100meg
-  set name = "loop_cm$k"
-  wrdata {$name}.dat v(int) v(intg)
+  wrdata {$name}_v.dat v(int) v(intg)
+
+  alter vfwd acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 10 100meg
+  wrdata {$name}_i.dat i(vret) i(vfwd)
 end
 .endc
 .end

@@ -86,6 +86,48 @@ def test_settling_before_window_is_ignored():
     assert whole > EXPECTED_DB + 10
 
 
+def bench_time(seed=11):
+    # as the thd bench writes it: 300 us, steps up to 0.5 us, finer at the start
+    rng = np.random.default_rng(seed)
+    start = np.cumsum([5e-9, 5e-9, 1e-8, 2e-8, 4e-8, 8e-8, 1.6e-7, 3.2e-7])
+    steps = np.where(rng.random(1000) < 0.7, 0.5e-6, rng.uniform(0.05e-6, 0.5e-6, 1000))
+    time = np.concatenate([[0.0], start, start[-1] + np.cumsum(steps)])
+    return np.append(time[time < 300e-6], 300e-6)
+
+
+def low_harmonic(time, level_db, order=2):
+    w = 2 * np.pi * F0
+    harmonic = AMPLITUDE * 10 ** (level_db / 20)
+    return 0.9 + AMPLITUDE * np.sin(w * time + 0.4) + harmonic * np.sin(order * w * time + 1.1)
+
+
+def test_pure_sine_floor_on_bench_grid():
+    time = bench_time()
+    assert np.diff(time).max() <= 0.5e-6 * (1 + 1e-9)
+    thd_db, _ = thd(time, tone(time, second=0, third=0), F0, periods=2, harmonics=10)
+    assert thd_db < -140
+
+
+@pytest.mark.parametrize("order", [2, 3, 10])
+def test_harmonic_at_110_db_on_bench_grid(order):
+    time = bench_time()
+    thd_db, vpp = thd(time, low_harmonic(time, -110, order), F0, periods=2, harmonics=10)
+    assert thd_db == pytest.approx(-110, abs=0.05)
+    assert vpp == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+    double, _ = thd(time, low_harmonic(time, -110 + 6.0206, order), F0)
+    assert double - thd_db == pytest.approx(6.02, abs=0.05)
+
+
+def test_repeated_and_crowded_points():
+    time = bench_time()
+    signal = low_harmonic(time, -110)
+    # a repeated point and a near pair with a microvolt of solver error
+    crowded = np.insert(time, [301, 421], [time[300], time[420] + 1e-15])
+    values = np.insert(signal, [301, 421], [signal[300], signal[420] + 1e-6])
+    thd_db, _ = thd(crowded, values, F0)
+    assert thd_db == pytest.approx(-110, abs=0.05)
+
+
 # bad records
 
 def test_dead_output_fails():
@@ -212,3 +254,19 @@ def test_ngspice_transient(tmp_path):
     thd_db, vpp = measure_file(tmp_path / "harmonics.dat", F0, reference="v(ref)")
     assert thd_db == pytest.approx(EXPECTED_DB, abs=0.5)
     assert vpp == pytest.approx(AMPLITUDE, rel=0.01)
+
+
+def test_ngspice_harmonic_at_110_db(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "harmonic110.sp"
+    shutil.copy(CASES / "harmonic110.sp", deck)
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+
+    vectors = read_wrdata(tmp_path / "harmonic110.dat")
+    assert np.diff(vectors["time"]).max() <= 0.5e-6 * (1 + 1e-9)
+    assert np.ptp(np.diff(vectors["time"])) > 0
+
+    thd_db, vpp = measure_file(tmp_path / "harmonic110.dat", F0, reference="v(ref)")
+    assert thd_db == pytest.approx(-110, abs=0.05)
+    assert vpp == pytest.approx(AMPLITUDE, rel=1e-4)
