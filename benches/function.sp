@@ -1,4 +1,4 @@
-* function: whole amplifier from power-up, gains 1 to 8 through the gain decode
+* function: whole amplifier from power-up, gains 1 to 8 through the gain decode, over the whole output range
 
 .include spice/amprailgain.spice
 
@@ -7,20 +7,61 @@ VDD VDD 0 pwl(0 0 10u {vdd})
 VRST RSTS 0 pwl(0 0 20u 0 20.01u {vdd})
 RRST RSTS RSTN 100
 
-* reference and input: two levels at each gain, 10 us a step from 30 us
-.param d1=0.1 d2=0.05 d4=0.025 d8=0.0125
+* reference and input: at each gain the input puts OUT at 0.1 V, 0.3 V,
+* VREF, VDD-0.3 V and VDD-0.1 V for 8 us each, 40 us a gain from 30 us,
+* then a 0.1 V to VREF step at gain 1 from 200 us
 VREFS VREFS 0 {vdd/2}
 RVREF VREFS VREF 100
 VIN INS 0 pwl(0 {vdd/2}
-+ 30u {vdd/2-d1} 40u {vdd/2-d1} 40.01u {vdd/2+d1}
-+ 50u {vdd/2+d1} 50.01u {vdd/2-d2} 60u {vdd/2-d2} 60.01u {vdd/2+d2}
-+ 70u {vdd/2+d2} 70.01u {vdd/2-d4} 80u {vdd/2-d4} 80.01u {vdd/2+d4}
-+ 90u {vdd/2+d4} 90.01u {vdd/2-d8} 100u {vdd/2-d8} 100.01u {vdd/2+d8})
++ 30u {vdd/2}
++ 30.01u {vdd/2+(0.1-vdd/2)/1}
++ 38u {vdd/2+(0.1-vdd/2)/1}
++ 38.01u {vdd/2+(0.3-vdd/2)/1}
++ 46u {vdd/2+(0.3-vdd/2)/1}
++ 46.01u {vdd/2}
++ 54u {vdd/2}
++ 54.01u {vdd/2+(vdd-0.3-vdd/2)/1}
++ 62u {vdd/2+(vdd-0.3-vdd/2)/1}
++ 62.01u {vdd/2+(vdd-0.1-vdd/2)/1}
++ 70u {vdd/2+(vdd-0.1-vdd/2)/1}
++ 70.01u {vdd/2+(0.1-vdd/2)/2}
++ 78u {vdd/2+(0.1-vdd/2)/2}
++ 78.01u {vdd/2+(0.3-vdd/2)/2}
++ 86u {vdd/2+(0.3-vdd/2)/2}
++ 86.01u {vdd/2}
++ 94u {vdd/2}
++ 94.01u {vdd/2+(vdd-0.3-vdd/2)/2}
++ 102u {vdd/2+(vdd-0.3-vdd/2)/2}
++ 102.01u {vdd/2+(vdd-0.1-vdd/2)/2}
++ 110u {vdd/2+(vdd-0.1-vdd/2)/2}
++ 110.01u {vdd/2+(0.1-vdd/2)/4}
++ 118u {vdd/2+(0.1-vdd/2)/4}
++ 118.01u {vdd/2+(0.3-vdd/2)/4}
++ 126u {vdd/2+(0.3-vdd/2)/4}
++ 126.01u {vdd/2}
++ 134u {vdd/2}
++ 134.01u {vdd/2+(vdd-0.3-vdd/2)/4}
++ 142u {vdd/2+(vdd-0.3-vdd/2)/4}
++ 142.01u {vdd/2+(vdd-0.1-vdd/2)/4}
++ 150u {vdd/2+(vdd-0.1-vdd/2)/4}
++ 150.01u {vdd/2+(0.1-vdd/2)/8}
++ 158u {vdd/2+(0.1-vdd/2)/8}
++ 158.01u {vdd/2+(0.3-vdd/2)/8}
++ 166u {vdd/2+(0.3-vdd/2)/8}
++ 166.01u {vdd/2}
++ 174u {vdd/2}
++ 174.01u {vdd/2+(vdd-0.3-vdd/2)/8}
++ 182u {vdd/2+(vdd-0.3-vdd/2)/8}
++ 182.01u {vdd/2+(vdd-0.1-vdd/2)/8}
++ 190u {vdd/2+(vdd-0.1-vdd/2)/8}
++ 190.01u 0.1
++ 200u 0.1
++ 200.01u {vdd/2})
 RINP INS INP 1k
 
-* gain code G1 G0: 00 01 10 11, changed with the input
-VG1 G1S 0 pwl(0 0 70u 0 70.01u {vdd})
-VG0 G0S 0 pwl(0 0 50u 0 50.01u {vdd} 70u {vdd} 70.01u 0 90u 0 90.01u {vdd})
+* gain code G1 G0: 00 01 10 11, then 00 for the step
+VG1 G1S 0 pwl(0 0 110u 0 110.01u {vdd} 190u {vdd} 190.01u 0)
+VG0 G0S 0 pwl(0 0 70u 0 70.01u {vdd} 110u {vdd} 110.01u 0 150u 0 150.01u {vdd} 190u {vdd} 190.01u 0)
 RG1 G1S G1 100
 RG0 G0S G0 100
 
@@ -37,43 +78,43 @@ CTEST ATEST 0 100p
 
 .control
 set num_threads=1
-tran 20n 110u 0 50n
+tran 20n 215u 0 50n
 
-* gain at the pins from the last 2 us of each level
+* gain of each output segment, at the pins, from the last 2 us of each level
 let vo = v(out) - v(vref)
 let vi = v(inp) - v(vref)
-let worst = 0
+set worst = 0
+set worst_at = none
+set start = 30
 foreach g 1 2 4 8
-  if $g = 1
-    let start = 30u
-  else
-    if $g = 2
-      let start = 50u
-    else
-      if $g = 4
-        let start = 70u
-      else
-        let start = 90u
+  foreach k 0 1 2 3 4
+    let t2 = ($start + 8*$k + 8)*1e-6
+    let t1 = t2 - 2e-6
+    meas tran out_level avg vo from=$&t1 to=$&t2
+    meas tran in_level avg vi from=$&t1 to=$&t2
+    if $k > 0
+      let segment = (out_level - out_last)/(in_level - in_last)
+      let error_pct = 100*abs(segment/$g - 1)
+      echo "gain $g segment $k: measured $&segment, error $&error_pct %"
+      if error_pct > $worst
+        set worst = "$&error_pct"
+        set worst_at = "gain $g segment $k"
       end
     end
+    let out_last = out_level
+    let in_last = in_level
+    unlet out_level in_level
   end
-  let t1 = start + 8u
-  let t2 = start + 10u
-  let t3 = start + 18u
-  let t4 = start + 20u
-  meas tran out_low avg vo from=$&t1 to=$&t2
-  meas tran out_high avg vo from=$&t3 to=$&t4
-  meas tran in_low avg vi from=$&t1 to=$&t2
-  meas tran in_high avg vi from=$&t3 to=$&t4
-  let gain_meas = (out_high - out_low)/(in_high - in_low)
-  let error_pct = 100*abs(gain_meas/$g - 1)
-  if error_pct gt worst
-    let worst = error_pct
-  end
-  echo "gain_$g = $&gain_meas"
-  echo "gain $g: measured $&gain_meas, error $&error_pct %"
-  unlet out_low out_high in_low in_high
+  let next = $start + 40
+  set start = "$&next"
 end
-echo "gain_err_pct = $&worst"
+
+* large step at gain 1: overshoot past the settled level
+meas tran step_peak max v(out) from=200u to=215u
+meas tran step_final avg v(out) from=213u to=215u
+let overshoot = 1e3*(step_peak - step_final)
+echo "worst segment: $worst_at"
+echo "gain_err_pct = $worst"
+echo "step_overshoot_mv = $&overshoot"
 .endc
 .end

@@ -1,19 +1,21 @@
-* gmloop: constant-gm loop gain by double injection between INT and INTG
+* gmloop: constant-gm loop gain by double injection between the core pins INT and INTG
+.include spice/core.spice
 
-* supplies and input
+* supplies, reference and input
 VDD VDD 0 {vdd}
 VCM CM 0 {vdd/2}
 RINP CM INP 1k
-RINN CM INN 1k
+VREFS VREFS 0 {vdd/2}
+RVREF VREFS VREF 100
 
-* summing outputs held where the class-AB stage keeps them
-VX2 X2 0 {vdd-0.48}
-VY2 Y2 0 0.56
-
-* core as in the core cell, with INT and INTG split for the injections
-Xinput VDD 0 INP INN TN TP FT1 FT2 FB1 FB2 X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFP input_stage
-Xloop VDD 0 INP TN TP FT1 FT2 FB1 FB2 VBN VBP VRNH VRNL VRPH VRPL VSTEER VTAIL VCP INT INTG gm_loop
-Xbias VDD 0 VBN VBP VCN VCP VFN VFP VRNH VRNL VRPH VRPL bias
+* the amplifier as a follower at DC only, with its own output stage and load
+LSERVO OUT INN 1e12
+CSERVO INN 0 1
+Xcore VDD 0 INP INN X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFQ VRNH VRNL VRPH VRPL VSTEER VTAIL INT INTG core
+Xout VDD 0 X2 Y2 OUT VFN VFP output_stage
+Xbias VDD 0 VBN VBP VCN VCP VFN VFP VFQ VRNH VRNL VRPH VRPL bias
+RLOAD OUT VREF 10k
+CLOAD OUT 0 10p
 
 * break at J: VFWD injects the voltage and IINJ the current, and the
 * currents from INT and on to INTG are read in VRET and VFWD

@@ -31,6 +31,16 @@ set filetype=ascii
 * one spot with a device summary, so every source is listed
 noise v(out, vref) VIN lin 1 10k 10k 1
 setplot noise1
+let output_density = onoise_spectrum
+set output_density = "$&output_density"
 write noise.raw
+
+* Referred by the gain at the pins, since VREF moves through its 100 Ohm
+* and the gain from the source reads about 10 % low.
+ac lin 1 10k 10k
+let gain = abs((v(out) - v(vref))/(v(inp) - v(vref)))
+let en = 1e9*$output_density/gain
+echo "gain_pins = $&gain"
+echo "en_10k_nv = $&en"
 .endc
 .end

@@ -5,7 +5,7 @@
 .param ramp=1u
 
 * supply ramp, reset released 1 us after it
-VDD VDD 0 pwl(0 0 {ramp} {vdd})
+VDD VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VRST RSTS 0 pwl(0 0 {ramp+1u} 0 {ramp+1.01u} {vdd})
 RRST RSTS RSTN 100
 
@@ -27,29 +27,50 @@ CTEST ATEST 0 100p
 
 .control
 set num_threads=1
-let worst = 0
+set worst = 0
 
-* settled: output within 1 mV, bias and integrator within 1 % of their last values
+* Settled means VBN within 1 %, the supply current within 2 % and OUT - VREF
+* within 1 mV of their final values, and held there to the end of the run.
 foreach r 1u 100u
   alterparam ramp=$r
   reset
   let tstop = $r + 150u
   tran 20n $&tstop 0 50n
   let last = length(time) - 1
-  let out_err = abs(v(out) - v(out)[last]) - 1m
-  let bias_err = abs(v(xdut.xamp.vbn) - v(xdut.xamp.vbn)[last]) - 0.01*v(xdut.xamp.vbn)[last]
-  let loop_err = abs(v(xdut.xamp.xcore.int) - v(xdut.xamp.xcore.int)[last]) - 0.01*v(xdut.xamp.xcore.int)[last]
-  let outside = (out_err gt 0) + (bias_err gt 0) + (loop_err gt 0)
-  let late = time * (outside gt 0)
+  let vbn = v(xdut.xamp.vbn)
+  let idd = -i(vdd)
+  let vout = v(out) - v(vref)
+  let bias_out = abs(vbn - vbn[last]) gt 0.01*vbn[last]
+  let supply_out = abs(idd - idd[last]) gt 0.02*idd[last]
+  let out_out = abs(vout - vout[last]) gt 1m
+  let late = time*((bias_out + supply_out + out_out) gt 0)
   let settle = (vecmax(late) - $r)*1e6
   if settle lt 0
     let settle = 0
   end
-  if settle gt worst
-    let worst = settle
+  set settle = "$&settle"
+  if $settle > $worst
+    set worst = $settle
   end
-  echo "settle_after_$r = $&settle"
+  let vbn_end = vbn[last]
+  set vbn_end = "$&vbn_end"
+  echo "ramp $r: settled after $settle us"
 end
-echo "settle_us = $&worst"
+
+* Start-up current once running, from the operating point at full supply.
+* That point must be the state the ramps end in, or the figure is not printed.
+op
+let vbn_op = v(xdut.xamp.vbn)
+let leak = 1e9*abs(@m.xdut.xamp.xbias.xmsu3.msky130_fd_pr__nfet_01v8_lvt[id])
+let iref = 1e6*@m.xdut.xamp.xbias.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]
+let share = 100*leak/(1e3*iref)
+if abs(vbn_op - $vbn_end) gt 0.005*$vbn_end
+  echo "Error: the operating point (VBN $&vbn_op V) is not the state after the ramp (VBN $vbn_end V)"
+else
+  echo "startup_leak_na = $&leak"
+  echo "startup_leak_pct = $&share"
+end
+echo "settle_us = $worst"
+echo "iref_ua = $&iref"
 .endc
 .end

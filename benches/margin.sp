@@ -1,0 +1,77 @@
+* margin: saturation margin of every core device, loop residual and tail monitors over common mode
+* The leaves are simulated from their schematics, since the device probes
+* do not reach an extracted core.
+.include build/spice/input_stage.spice
+.include build/spice/gm_loop.spice
+
+* supplies, reference and input
+VDD VDD 0 {vdd}
+VREFS VREFS 0 {vdd/2}
+RVREF VREFS VREF 100
+VCM CM 0 {vdd/2}
+RINP CM INP 1k
+
+* the amplifier as a follower with its load, the core as in the core cell
+Xinput VDD 0 INP OUT TN TP FT1 FT2 FB1 FB2 X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFQ input_stage
+Xloop VDD 0 INP TN TP FT1 FT2 FB1 FB2 VBN VBP VCN VCP VRNH VRNL VRPH VRPL VSTEER VTAIL INT INT gm_loop
+Xout VDD 0 X2 Y2 OUT VFN VFP output_stage
+Xbias VDD 0 VBN VBP VCN VCP VFN VFP VFQ VRNH VRNL VRPH VRPL bias
+RLOAD OUT VREF 10k
+CLOAD OUT 0 10p
+
+.control
+set num_threads=1
+op
+let top = v(vdd) - 0.1
+let points = floor((top - 0.1)/0.05 + 1e-6) + 1
+set points = "$&points"
+set n = sky130_fd_pr__nfet_01v8_lvt
+set p = sky130_fd_pr__pfet_01v8_lvt
+echo "cm cell device vds vdsat id" > margins.dat
+
+* devices by cell and type
+set input_n = ( xmn1 xmn2 xmnt xmf2 xmns1 xmns2 xmnc1 xmnc2 )
+set input_p = ( xmp1 xmp2 xmpt xmps1 xmps2 xmpc1 xmpc2 xmf1 )
+set loop_n = ( xmmn xmtnm xmtnma xmni xmri xmrt1 xmrt2 xmvt xmkni xmkn1 xmkn2 xmpb xmpa xmpb2 xmpb4 
++ xmkp3 xmfc3 xmfc4 xmrn1 xmrn2 xmrr1 xmrr2 xmrrt xmcba xmcbb xmcna xmcnb xmvps xmvc xmadd xmsn xmsp 
++ xmnsh xmtna1 xmtna2 xmtna3 xmtna4 xmfn xmtfn xmfni xmfpb xmfpa xmfpd2 )
+set loop_p = ( xmnb xmna xmnb2 xmnb3 xmnb4 xmkn3 xmfc1 xmfc2 xmmp xmtpm xmtpma xmpi xmrqi xmrpt1 
++ xmrpt2 xmkpi xmkp1 xmkp2 xmrp1 xmrp2 xmrq1 xmrq2 xmrqt xmcta xmctb xmcca xmccb xmvpd xmvcs xmnd 
++ xmpd xmtpa1 xmtpa2 xmtpa3 xmtpa4 xmnsc xmfnb xmfna xmfd2 xmfp xmtfp xmfpi )
+
+set k = 0
+while $k < $points
+  let cm = 0.1 + $k*0.05
+  set cm = "$&cm"
+  alter vcm dc = $cm
+  op
+  foreach d $input_n
+    let vds = @m.xinput.{$d}.m{$n}[vds]
+    let vdsat = @m.xinput.{$d}.m{$n}[vdsat]
+    let id = @m.xinput.{$d}.m{$n}[id]
+    echo "$cm input_stage $d $&vds $&vdsat $&id" >> margins.dat
+  end
+  foreach d $input_p
+    let vds = @m.xinput.{$d}.m{$p}[vds]
+    let vdsat = @m.xinput.{$d}.m{$p}[vdsat]
+    let id = @m.xinput.{$d}.m{$p}[id]
+    echo "$cm input_stage $d $&vds $&vdsat $&id" >> margins.dat
+  end
+  foreach d $loop_n
+    let vds = @m.xloop.{$d}.m{$n}[vds]
+    let vdsat = @m.xloop.{$d}.m{$n}[vdsat]
+    let id = @m.xloop.{$d}.m{$n}[id]
+    echo "$cm gm_loop $d $&vds $&vdsat $&id" >> margins.dat
+  end
+  foreach d $loop_p
+    let vds = @m.xloop.{$d}.m{$p}[vds]
+    let vdsat = @m.xloop.{$d}.m{$p}[vdsat]
+    let id = @m.xloop.{$d}.m{$p}[id]
+    echo "$cm gm_loop $d $&vds $&vdsat $&id" >> margins.dat
+  end
+  let next = $k + 1
+  set k = "$&next"
+end
+echo "points = $points"
+.endc
+.end
