@@ -1,5 +1,9 @@
 * gm: total input transconductance of the core over common mode, loaded by the output stage
 .include spice/core.spice
+* blocks outside the core, from their schematics when the core alone is drawn
+.include build/spice/output_stage.spice
+.include build/spice/bias.spice
+.include build/spice/testmux.spice
 
 .param atest=0
 

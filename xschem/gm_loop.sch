@@ -8,7 +8,7 @@ T {Constant-gm loop: tail monitors, replica and reference transconductors, compa
 T {N tail monitor: half a main device on a quarter copy of the N tail (fixed 44/8, added 16/8, the main tail's units), long for matching.
 Its drain XN is held near the folding level by a flipped follower (MNA, MNB, 3.6 uA in MNI, 120/16 so its copy MRI matches it): a PMOS diode load would leave
 the monitor in triode at CM = VDD - 0.1 V at ss_cold. MNB 80/8 carries the monitor current plus the follower current.} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MMN L=0.6 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MMN L=0.9 W=96 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=XN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=TNM}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l77 lab=FT2}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l78 lab=VDD}
 T {P tail monitor and its flipped follower (MPA, MPB, MPI), the complement of the N side.
 At ff_hot and CM = 0.1 V the P tail sits only 0.42 V above VSS, so XP is held at s + 50 mV from VCN.} 140 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MMP L=2 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MMP L=3 W=108 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l79 lab=TPM}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l80 lab=INP}
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l81 lab=XP}
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 1970 3430 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 1970 3400 0 1 {name=l307 lab=VSS}
 T {Fixed-tail monitors carry no added current, so the steering has no positive feedback. Each has a flipped follower.
 VSTEER = 0.7 VDD + (I_FN - I_FP) x 49 kOhm against VSR = 0.7 VDD: the split is even while both fixed tails conduct.} 140 3620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3800 0 0 {name=MFN L=0.6 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3800 0 0 {name=MFN L=0.9 W=96 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 3770 0 1 {name=l308 lab=XFN}
 C {devices/lab_pin.sym} 180 3800 0 0 {name=l309 lab=INP}
 C {devices/lab_pin.sym} 220 3830 0 1 {name=l310 lab=TFN}
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 1470 3770 0 1 {name=l328 lab=VDD}
 C {devices/lab_pin.sym} 1430 3800 0 0 {name=l329 lab=YFN}
 C {devices/lab_pin.sym} 1470 3830 0 1 {name=l330 lab=VSTEER}
 C {devices/lab_pin.sym} 1470 3800 0 1 {name=l331 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 3800 0 0 {name=MFP L=2 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 3800 0 0 {name=MFP L=3 W=108 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 3770 0 1 {name=l332 lab=TFP}
 C {devices/lab_pin.sym} 1680 3800 0 0 {name=l333 lab=INP}
 C {devices/lab_pin.sym} 1720 3830 0 1 {name=l334 lab=XFP}

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Complementary lvt input pairs folded into a cascoded summing circuit} 160 -1600 0 0 0.4 0.4 {}
-T {N pair 128/0.6, 77 um2 a device for 1/f and offset, weak inversion, body on TN (deep n-well).
+T {N pair 192/0.9, 173 um2 a device: the offset step between the pairs sets THD at gain 1, weak inversion, body on TN (deep n-well).
 Fixed tail 70 % of I0, 176/8 at 4.3 x IREF, long so the quarter copies in the monitors match it. The loop adds the rest through TN.} 140 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN1 L=0.6 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN1 L=0.9 W=192 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=FT2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 lab=TN}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=TN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=MN2 L=0.6 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=MN2 L=0.9 W=192 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 1 {name=l5 lab=FT1}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l7 lab=TN}
@@ -22,14 +22,14 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=TN}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l12 lab=VSS}
-T {P pair 144/2, 288 um2 a device. L = 2 raises VSG at ff_hot, so TP clears the folding nodes at CM = 0.1 V.
+T {P pair 216/3, 648 um2 a device, for the same offset step. The long L raises VSG at ff_hot, so TP clears the folding nodes at CM = 0.1 V.
 Own n-well on TP. Fixed tail 288/8 from VBP, four times the monitor tails, long for matching.} 140 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MP1 L=2 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MP1 L=3 W=216 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l13 lab=TP}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l15 lab=FB2}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l16 lab=TP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 400 0 0 {name=MP2 L=2 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 400 0 0 {name=MP2 L=3 W=216 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 370 0 1 {name=l17 lab=TP}
 C {devices/lab_pin.sym} 430 400 0 0 {name=l18 lab=INN}
 C {devices/lab_pin.sym} 470 430 0 1 {name=l19 lab=FB1}
