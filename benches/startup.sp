@@ -29,8 +29,9 @@ CTEST ATEST 0 100p
 set num_threads=1
 set worst = 0
 
-* Settled means VBN within 1 %, the supply current within 2 % and OUT - VREF
-* within 1 mV of their final values, and held there to the end of the run.
+* Settled means VBN within 1 % and the supply current within 2 % of their
+* final values, and OUT within 2 mV of INP (a follower, so a dead bias that
+* has stopped drifting is not settled), each held there to the end.
 foreach r 1u 100u
   alterparam ramp=$r
   reset
@@ -39,10 +40,10 @@ foreach r 1u 100u
   let last = length(time) - 1
   let vbn = v(xdut.xamp.vbn)
   let idd = -i(vdd)
-  let vout = v(out) - v(vref)
+  let vout = v(out) - v(inp)
   let bias_out = abs(vbn - vbn[last]) gt 0.01*vbn[last]
   let supply_out = abs(idd - idd[last]) gt 0.02*idd[last]
-  let out_out = abs(vout - vout[last]) gt 1m
+  let out_out = abs(vout) gt 2m
   let late = time*((bias_out + supply_out + out_out) gt 0)
   let settle = (vecmax(late) - $r)*1e6
   if settle lt 0
@@ -65,7 +66,7 @@ let leak = 1e9*abs(@m.xdut.xamp.xbias.xmsu3.msky130_fd_pr__nfet_01v8_lvt[id])
 let iref = 1e6*@m.xdut.xamp.xbias.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]
 let share = 100*leak/(1e3*iref)
 if abs(vbn_op - $vbn_end) gt 0.005*$vbn_end
-  echo "Error: the operating point (VBN $&vbn_op V) is not the state after the ramp (VBN $vbn_end V)"
+  echo "FAIL: the operating point (VBN $&vbn_op V) is not the state after the ramp (VBN $vbn_end V), so no start-up current is printed"
 else
   echo "startup_leak_na = $&leak"
   echo "startup_leak_pct = $&share"
