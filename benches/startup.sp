@@ -41,8 +41,14 @@ foreach r 1u 100u
   let vbn = v(xdut.xamp.vbn)
   let idd = -i(vdd)
   let vout = v(out) - v(inp)
-  let bias_out = abs(vbn - vbn[last]) gt 0.01*vbn[last]
-  let supply_out = abs(idd - idd[last]) gt 0.02*idd[last]
+
+  * Final values are averages over the last 5 us: the last time point alone
+  * can carry a step artifact of a few percent in the supply current.
+  let tail_from = $&tstop - 5u
+  meas tran vbn_final avg vbn from=$&tail_from to=$&tstop
+  meas tran idd_final avg idd from=$&tail_from to=$&tstop
+  let bias_out = abs(vbn - vbn_final) gt 0.01*vbn_final
+  let supply_out = abs(idd - idd_final) gt 0.02*idd_final
   let out_out = abs(vout) gt 2m
   let late = time*((bias_out + supply_out + out_out) gt 0)
   let settle = (vecmax(late) - $r)*1e6
@@ -53,7 +59,7 @@ foreach r 1u 100u
   if $settle > $worst
     set worst = $settle
   end
-  let vbn_end = vbn[last]
+  let vbn_end = vbn_final
   set vbn_end = "$&vbn_end"
   echo "ramp $r: settled after $settle us"
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
+The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R4
      - Plain Miller compensation leaves a right-half-plane zero on the output pole.
      - serious
-     - Miller MIM caps to X2 and Y2 with res_high_po nulling resistors. The cascoded form of the first cut went into a limit cycle on large steps (doc/failure_miller_limit_cycle.md).
+     - Miller MIM caps to X2 and Y2 with res_high_po nulling resistors. The cascoded form of the first cut went into a limit cycle on large steps ("Limit cycle of the cascoded Miller compensation").
      - stability bench at every corner: 64.2 degrees worst at gain 1 (ff_hot).
    * - R5
      - With 20 um2 input devices and 40 um2 sinks, 1/f noise gives about 89 nV/rtHz at gain 8.
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R7
      - Quarter-scale replicas read their own offset as gm error, and N and P pairs compress differently at VLDM.
      - serious
-     - VLDM lowered to 25 mV with matched drain voltages in the integrator (doc/failure_gm_loop_accuracy.md). Replica and reference areas for 1 mV sigma are still open.
+     - VLDM lowered to 25 mV with matched drain voltages in the integrator ("Systematic error of the constant-gm loop"). Replica and reference areas for 1 mV sigma are still open.
      - gm over the 30 seeds at tt (pending: ``gm_offset_seeds``).
    * - R8
      - The floating class-AB PMOS with its n-well on VDD needs 1.74 V of gate stack at ss_cold.
@@ -97,3 +97,98 @@ The plan was reviewed before any design work by working concrete cases through i
      - serious
      - The probe is placed between the amplifier output, with its load, and the node that feeds the string and the gain-1 gate. The bench also prints the gate-probe reading for comparison: 69.6 against 67.5 degrees at gain 2 (tt), 73.7 against 72.1 (ss_cold), 66.0 against 63.4 (ff_hot).
      - stability bench at every gain and corner.
+   * - R18
+     - The core leaves saturation at the ends of the range at ff_hot: the P pair has 164 mV at CM = 0.1 V, MPC1 and MPC2 are in triode at every CM, the P references have 60 mV.
+     - serious
+     - The sources and sinks sit a PTAT drop s = IREF x 38 to 44 kOhm from their rail, and the cascode gates are replicas of the cascodes on that drop (bias: MCN1, MCN2, RCN, MCP1, MCP2, RCP). The P pair went to 216/3, which raises TP at ff_hot. The monitors drive flipped followers ("Tail monitors in triode at the common-mode ends").
+     - margin bench, row core_saturation_margin (every core device, 0.1 V to VDD - 0.1 V in 50 mV steps, every corner).
+   * - R19
+     - The integrator's gain leaves 3.5 % of gm error at the low end at tt.
+     - serious
+     - The comparison is a folded cascode with output INT, local cascode biases VCPO and VCNC, and a degenerated MADD ("Comparison stuck at full added current").
+     - margin bench, row loop_residual (at most 1 %); gmloop bench prints the DC loop gain (dc_gain_min_db).
+   * - R20
+     - The N monitor runs in triode near the top, so it reads 5 % low against its tail.
+     - serious
+     - Flipped-follower drains for every monitor ("Tail monitors in triode at the common-mode ends"), and repeated unit devices for the added-current tails ("Mirror ratios off by up to 17 %").
+     - margin bench prints monitor_dev_pct, the scaled monitor current against its pair's wherever the pair carries half its mid-supply current or more. It reads 1 to 1.7 % at the turn-off edge of the N pair and is not held to a row.
+   * - R21
+     - The top cascode is in triode at ff_hot because X2 = VDD - VSG(MOP) sits above FT2.
+     - serious
+     - FT sits s below VDD and MOP is 30/0.5, so VSG(MOP) at its idle current covers s and the cascode's VDSAT at ff_hot ("Summing circuit out of saturation at ff_hot").
+     - margin bench (MPC2 over the follower's whole output range), openloop bench.
+   * - R22
+     - The gm bench holds X2 and Y2 where the amplifier does not.
+     - minor
+     - The gm bench loads the core with the output stage, closes the loop at DC only and shorts X2 and Y2 with 1 F for the AC current, so there is no held level left to compare.
+     - gm bench.
+   * - R23
+     - Mismatch in the comparison moves gm: 5 to 17 % over ten seeds at tt.
+     - serious
+     - Replicas at the main pairs' density with twice their L (N 64/1.2, P 72/4), about 27 mV of drive, long monitor tails, 80/8 follower devices and 120/16 or 152/16 subtracting sources ("gm error from the replicas' drive").
+     - row gm_offset_seeds, 30 seeds at each corner.
+   * - R24
+     - The start-up circuit never releases, leaking 1.8 % of the reference and making the bias supply-sensitive.
+     - serious
+     - Two pfet_01v8 of 0.5/20 in series pull SU up by about 0.3 uA and MSU2 holds SU within 30 mV of VSS, so MSU3 is off. The reference moves 5.6 % from 1.62 to 1.98 V at tt.
+     - startup bench, row startup_release (at most 0.1 % of IREF), on fast and slow ramps.
+   * - R25
+     - The THD script has a -103 dB floor.
+     - minor
+     - Cubic interpolation of the uneven record.
+     - tests/test_thd.py, a known -110 dB harmonic read within 0.01 dB.
+   * - R26
+     - RSTN drives nothing yet.
+     - minor
+     - Not built yet: it comes with the serial key logic.
+     - pending: logic.
+   * - R27
+     - The gmloop bench overstates the loop's bandwidth, and the loop has too little gain (DC loop gain 3.85).
+     - serious
+     - Double injection at the core's INT and INTG pins, checked on tests/cases/gmc_loop.sp. The loop now has 40 dB or more of DC gain at every CM and corner.
+     - gmloop bench, rows gm_loop_stability and gm_loop_bandwidth, and dc_gain_min_db.
+   * - R28
+     - THD under mismatch has 1.5 dB of margin.
+     - serious
+     - Input pairs of 173 um2 (N) and 648 um2 (P) a device for the offset step between the pairs.
+     - row thd_offset_seeds, 30 seeds at each corner.
+   * - R29
+     - The open-loop gain collapses at the ends of the output range (20 dB at ff_hot).
+     - serious
+     - Cascodes in saturation over the whole output range, cascodes at L = 2, a lower idle current in the NMOS at the top rail, longer summing sources. Still missed: about 57 dB at OUT = VDD - 0.1 V against 70 dB, after three recorded attempts ("Open-loop gain at the ends of the output range").
+     - openloop bench (worst over CM and OUT), row dc_gain (pending), and the function bench over the whole output range at each gain (row function).
+   * - R30
+     - The test mux disturbs the loop when it is off: 2.27 uA into VSTEER with ATEST at VDD at ff_hot.
+     - serious
+     - Series gates with the middle node clamped to VSS when off, long inner PMOS, switched well.
+     - rows test_mux_off_leakage and test_mux_cross_leakage; the gm bench runs with the mux off and ATEST at VSS and at VDD (dev_atest_vss_pct, dev_atest_vdd_pct).
+   * - R31
+     - The output quiescent current collapses at the top of the CM range because the P pair's fixed tail is not compensated.
+     - serious
+     - Both pairs' whole tail currents are taken from their folding nodes by monitor copies (MFC1 to MFC4), so the branch current and the class-AB bias hold over CM.
+     - openloop bench, row output_quiescent (at most 25 %).
+   * - R32
+     - Supply current judged at one common mode.
+     - minor
+     - The supply bench takes the worst of CM = 0.1 V, VREF and VDD - 0.1 V and leaves out the current delivered into the load.
+     - supply bench, row supply_current.
+   * - R33
+     - Start-up is called settled without its end state.
+     - minor
+     - Settled means VBN and the supply current within their windows and OUT within 2 mV of INP, held to the end of the run.
+     - startup bench, and the planted fault startup_dead, which puts MSU3's gate on VSS.
+   * - R34
+     - Noise and output offset labels.
+     - minor
+     - The noise bench refers the output noise by the gain at the pins (gain_pins), and openloop prints out_from_vref_mv in millivolts.
+     - noise and openloop benches.
+   * - R35
+     - The nulling resistors are smaller than 1/gm of the idle output device at the ends.
+     - minor
+     - RZP and RZN are about 4 kOhm (res_high_po_1p41, L = 16.2), above 1/gm of the idle device (3.2 kOhm at ss_cold).
+     - stability bench at every corner and common mode. A double-injection check of its output probe at ff_hot read within 1.2 degrees of the single probe.
+   * - R36
+     - The folding nodes overload on large steps: 47 mV of overshoot at ss_cold.
+     - minor
+     - The branch current is above half the pair's largest tail, and the whole tail is compensated.
+     - function bench, step_overshoot_mv on a 0.1 V to VREF step at gain 1.

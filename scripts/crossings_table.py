@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Write crossings/results.md from the spec table of the last crossings run."""
+
+import argparse
+import datetime
+import pathlib
+import sys
+
+from results_table import commit_line, head_time
+
+INTRO = """# Crossings of the specification's ranges
+
+The shortest bench of each block was run at the crossings of process, supply, temperature and passives that the corners of the sign-off leave out. Every row of those benches is held at each crossing. Rows missed here are on the pending list with their reasons.
+
+| Crossing | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_hot_low_supply | ff | 1.62 V | 85 C | low |
+| ff_cold_high_supply | ff | 1.98 V | -20 C | low |
+| ss_cold_passives_low | ss | 1.62 V | -20 C | low |
+| ff_hot_passives_high | ff | 1.98 V | 85 C | high |
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/crossings", help="folder of the crossings run")
+    parser.add_argument("--output", default="crossings/results.md")
+    parser.add_argument("--command", required=True, help="the command that made the run")
+    args = parser.parse_args(argv)
+
+    root = pathlib.Path.cwd()
+    table_path = pathlib.Path(args.run) / "spec" / "table.md"
+    if not table_path.is_file():
+        parser.exit(1, f"crossings_table: no {table_path}, run make crossings\n")
+    table = table_path.read_text().strip()
+    if not table.startswith("| Row |"):
+        parser.exit(1, f"crossings_table: {table_path} does not start with the table header\n")
+
+    run_time = table_path.stat().st_mtime
+    committed = head_time(root)
+    if committed is not None and committed >= int(run_time):
+        parser.exit(1, "crossings_table: the run is older than HEAD, run make crossings again\n")
+    stamp = datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
+    source = (f"Written by scripts/crossings_table.py from the spec table of `{args.command}`, "
+              f"run on {stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
+    pathlib.Path(args.output).write_text(f"{INTRO}\n{source}\n\n{table}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
