@@ -12,6 +12,8 @@ INTRO = """# Crossings of the specification's ranges
 
 The shortest bench of each block was run at the crossings of process, supply, temperature and passives that the corners of the sign-off leave out. Every row of those benches is held at each crossing. Rows missed here are on the pending list with their reasons.
 
+The first run of the crossings read 150 us of start-up time at ss_cold_passives_low. The amplifier had settled in 20 us, and the start-up bench took its final values from the last time point, which carried a 2 % step in the supply current. The bench now takes them as averages over the last 5 us, and no block needed a change.
+
 | Crossing | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_hot | ss | 1.62 V | 85 C | high |
