@@ -25,10 +25,10 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | amprailgain | spice/amprailgain.spice | amp, fb_string, testmux, testctl |
 | amp | spice/amp.spice | core, output_stage, bias |
 | core | spice/core.spice | input_stage, gm_loop |
-| input_stage | xschem/input_stage.sch | lvt pairs, 70 % fixed tails, cascoded summing circuit, floating current source |
-| gm_loop | xschem/gm_loop.sch | tail monitors, replica and reference transconductors, integrator, steering pair, folding-node compensation |
+| input_stage | xschem/input_stage.sch | lvt pairs, 70 % fixed tails, cascoded summing circuit at a PTAT drop from the rails, floating current source |
+| gm_loop | xschem/gm_loop.sch | tail monitors with flipped followers, replica and reference transconductors, folded-cascode comparison, steering pair, whole-tail folding-node compensation |
 | output_stage | xschem/output_stage.sch | lvt class-AB output, Miller caps with res_high_po nulling resistors |
-| bias | xschem/bias.sch | beta multiplier with start-up, cascode and class-AB stacks, replica bias string |
+| bias | xschem/bias.sch | beta multiplier with a start-up that releases, PTAT cascode gates, class-AB and floating-source stacks, replica drive string |
 | fb_string | xschem/fb_string.sch | eight res_high_po units from OUT to VREF, lvt gates to INN |
 | testmux | xschem/testmux.sch | lvt gates from VSTEER and VTAIL to ATEST |
 | testctl | rtl/testctl.sv | gain decode, synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
@@ -94,5 +94,7 @@ Two commands do the whole set-up on a fresh checkout (Python packages, netlists 
 make function    # whole amplifier from power-up at tt, prints the gain table
 make test        # tests of the measurement and netlist scripts
 ```
+
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
 `make signoff` runs the whole sign-off, and `make results` then copies its spec table into this file. `.ci/run` does all of it from a clean clone.
