@@ -2,11 +2,10 @@
 """Write crossings/results.md from the spec table of the last crossings run."""
 
 import argparse
-import datetime
 import pathlib
 import sys
 
-from results_table import commit_line, head_time
+from results_table import commit_line, spec_table
 
 INTRO = """# Crossings of the specification's ranges
 
@@ -35,15 +34,8 @@ def main(argv=None):
     table_path = pathlib.Path(args.run) / "spec" / "table.md"
     if not table_path.is_file():
         parser.exit(1, f"crossings_table: no {table_path}, run make crossings\n")
-    table = table_path.read_text().strip()
-    if not table.startswith("| Row |"):
-        parser.exit(1, f"crossings_table: {table_path} does not start with the table header\n")
-
-    run_time = table_path.stat().st_mtime
-    committed = head_time(root)
-    if committed is not None and committed >= int(run_time):
-        parser.exit(1, "crossings_table: the run is older than HEAD, run make crossings again\n")
-    stamp = datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
+    table, stamp = spec_table(table_path, table_path, root, "crossings_table",
+                              "run make crossings again")
     source = (f"Written by scripts/crossings_table.py from the spec table of `{args.command}`, "
               f"run on {stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
     pathlib.Path(args.output).write_text(f"{INTRO}\n{source}\n\n{table}\n")

@@ -29,6 +29,22 @@ def commit_line(root):
     return f"at commit {head.stdout.strip()} ({state})"
 
 
+def spec_table(table_path, stamp_path, root, name, again):
+    """The spec table and the UTC time of its run; refuses a run older than HEAD.
+
+    The text written names HEAD, so a run made before HEAD was committed
+    would be credited to the wrong commit.
+    """
+    table = table_path.read_text().strip()
+    if not table.startswith("| Row |"):
+        raise SystemExit(f"{name}: {table_path} does not start with the table header")
+    run_time = stamp_path.stat().st_mtime
+    committed = head_time(root)
+    if committed is not None and committed >= int(run_time):
+        raise SystemExit(f"{name}: the run is older than HEAD, {again}")
+    return table, datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/amprailgain",
@@ -48,16 +64,8 @@ def main(argv=None):
     verdict = report.get("verdict")
     if verdict is None:
         parser.exit(1, f"results_table: {report_path} has no verdict\n")
-    table = table_path.read_text().strip()
-    if not table.startswith("| Row |"):
-        parser.exit(1, f"results_table: {table_path} does not start with the table header\n")
-
-    # the table names HEAD, so a run made before HEAD was committed would be misnamed
-    run_time = report_path.stat().st_mtime
-    committed = head_time(root)
-    if committed is not None and committed >= int(run_time):
-        parser.exit(1, "results_table: the run is older than HEAD, run signoff run again\n")
-    stamp = datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
+    table, stamp = spec_table(table_path, report_path, root, "results_table",
+                              "run signoff run again")
     source = (f"Written by scripts/results_table.py from the spec table of "
               f"`signoff run signoff/amprailgain.toml` (SIGNOFF {verdict}), run on "
               f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
