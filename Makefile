@@ -35,8 +35,10 @@ function: deps netlists
 	signoff sim signoff/amprailgain.toml function --corner tt
 	@grep '^gain [1248]:' build/signoff/amprailgain.sim.function/spec/function/tt/run.log
 
-signoff: deps netlists
+# both configurations: the whole amplifier with its core extracted, then the core alone
+signoff: deps netlists layout
 	signoff run signoff/amprailgain.toml
+	signoff run signoff/core.toml
 
 results:
 	$(PYTHON) scripts/results_table.py

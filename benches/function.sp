@@ -78,6 +78,8 @@ CTEST ATEST 0 100p
 
 .control
 set num_threads=1
+* only the nodes measured are kept
+save v(out) v(vref) v(inp)
 tran 20n 215u 0 50n
 
 * gain of each output segment, at the pins, from the last 2 us of each level

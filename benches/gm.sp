@@ -5,27 +5,43 @@
 .include build/spice/bias.spice
 .include build/spice/testmux.spice
 
+* Method. The amplifier is a follower into its load, so X2 and Y2 sit at its
+* own operating point. A current stepped between -1 and +1 uA into X2 and Y2
+* together (half into each) must be taken up by the core, so
+* gm = 2 uA / (step of INP - INN), read after each half has settled. One
+* transient carries every common-mode level: under the simulator's HSPICE
+* mode each operating point is solved from scratch, which costs more than the
+* whole transient on the extracted core. Checked against the small-signal AC
+* current into X2 and Y2 held at the same operating point (benches/gm_ac.sp):
+* tests/test_gm_method.py runs both on the schematic.
+
 .param atest=0
+* common-mode step, and the number of ATEST levels swept (1 holds it at VSS)
+.param step=0.025 levels=2
+* one segment per level: the level ramps in over tramp at its start, the
+* injected current turns over at its start and at its middle
+.param tseg=35u tramp=4u iinj=0.5u
+.param points={floor((vdd - 0.2)/step + 1e-6) + 1}
+.tran 0.5u {points*tseg} 0 0.5u
+VLEVELS LEVELSN 0 {levels}
+RLEVELS LEVELSN 0 1meg
+VPOINTS POINTSN 0 {points}
+RPOINTS POINTSN 0 1meg
+VTSEG TSEGN 0 {tseg}
+RTSEG TSEGN 0 1meg
+VIINJ IINJN 0 {iinj}
+RIINJ IINJN 0 1meg
 
 * supplies and inputs
 VDD VDD 0 {vdd}
 VREFS VREFS 0 {vdd/2}
 RVREF VREFS VREF 100
-VCM CMS 0 {vdd/2}
-VIN INS CMS dc 0 ac 1
-RINP INS INP 1k
+BCM CMS 0 V = 0.1 + {step}*max(0, floor(time/tseg) - 1 + min((time - tseg*floor(time/tseg))/tramp, 1))
+RINP CMS INP 1k
+BIX 0 X2 I = iinj*(-1 + 2*min((time - tseg*floor(time/tseg))/tramp, 1) - 2*min(max(time - tseg*floor(time/tseg) - tseg/2, 0)/tramp, 1))
+BIY 0 Y2 I = iinj*(-1 + 2*min((time - tseg*floor(time/tseg))/tramp, 1) - 2*min(max(time - tseg*floor(time/tseg) - tseg/2, 0)/tramp, 1))
 
-* The amplifier is a follower at DC only, so X2 and Y2 sit at its own
-* operating point. 1 F to ground shorts them for the AC current, which is
-* read in VSX2 and VSY2.
-LSERVO OUT INN 1e12
-CSERVO INN 0 1
-CX2 X2 NX2 1
-VSX2 NX2 0 dc 0
-CY2 Y2 NY2 1
-VSY2 NY2 0 dc 0
-
-Xcore VDD 0 INP INN X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFQ VRNH VRNL VRPH VRPL VSTEER VTAIL INT INT core
+Xcore VDD 0 INP OUT X1 X2 Y1 Y2 VBN VBP VCN VCP VFN VFQ VRNH VRNL VRPH VRPL VSTEER VTAIL INT INT core
 Xout VDD 0 X2 Y2 OUT VFN VFP output_stage
 Xbias VDD 0 VBN VBP VCN VCP VFN VFP VFQ VRNH VRNL VRPH VRPL bias
 RLOAD OUT VREF 10k
@@ -40,55 +56,52 @@ RAT ATS ATEST 100
 
 .control
 set num_threads=1
-op
-let points = floor((v(vdd) - 0.2)/0.025 + 1e-6) + 1
-let middle = floor((points - 1)/2 + 0.5)
-set points = "$&points"
-set middle = "$&middle"
+save v(inp) v(out) v(cms) v(levelsn) v(pointsn) v(tsegn) v(iinjn)
 set worst = 0
-set worst_cm = 0
-set worst_side = 0
-set shift = 0
-
-* 25 mV steps from 0.1 V to VDD-0.1 V with ATEST at each rail
-foreach side 0 1
-  alterparam atest=$side
-  reset
-  setplot const
+set dev_vdd = none
+set side = 0
+set last_side = 0
+while $side <= $last_side
+  if $side > 0
+    alterparam atest=$side
+    reset
+  end
+  run
+  if $side = 0
+    let last = v(levelsn)[0] - 1
+    set last_side = "$&last"
+  end
+  let points = v(pointsn)[0]
+  let tseg = v(tsegn)[0]
+  let iinj = v(iinjn)[0]
+  set tseg = "$&tseg"
+  set iinj = "$&iinj"
+  let middle = floor((points - 1)/2 + 0.5)
+  set points = "$&points"
+  set middle = "$&middle"
+  let vd = v(inp) - v(out)
   let gm = vector($points)
-  let vos = vector($points)
-  let level = vector($points)
   set k = 0
   while $k < $points
-    let cm = 0.1 + $k*0.025
-    set level = "$&cm"
-    alter vcm dc = $level
-    op
-    let offset = v(out) - v(inp)
-    set offset = "$&offset"
-    ac lin 1 10 10
-    let g = abs(real(i(vsx2) + i(vsy2))/real(v(inp) - v(inn)))
-    set g = "$&g"
-    echo "atest $side cm $level: gm $g S, offset $offset V"
-    setplot const
-    let gm[$k] = $g
-    let vos[$k] = $offset
-    let level[$k] = $level
+    * read 1.5 us before each turn of the current, clear of the ramp
+    let ta = ($k + 0.5)*$tseg - 1.5e-6
+    let tb = ($k + 1)*$tseg - 1.5e-6
+    set ta = "$&ta"
+    set tb = "$&tb"
+    meas tran vplus find vd at=$ta
+    meas tran vminus find vd at=$tb
+    meas tran cmk find v(cms) at=$ta
+    let g = 4*$iinj/abs(vminus - vplus)
+    let gm[$k] = g
+    echo "atest $side cm $&cmk: gm $&g S"
     let next = $k + 1
     set k = "$&next"
   end
-  setplot const
   let mid = gm[$middle]
-  let deviation = 100*abs(gm/mid - 1)
-  let dev_side = vecmax(deviation)
-  let shift_side = 1e3*(vecmax(vos) - vecmin(vos))
-  echo "atest_$side: dev_pct $&dev_side, mid $&mid S, offset shift $&shift_side mV"
-  if dev_side gt $worst
-    set worst = "$&dev_side"
-    set worst_side = $side
-  end
-  if shift_side gt $shift
-    set shift = "$&shift_side"
+  let deviation = vecmax(100*abs(gm/mid - 1))
+  set deviation = "$&deviation"
+  if $deviation > $worst
+    set worst = $deviation
   end
   if $side = 0
     let mid_us = 1e6*mid
@@ -97,18 +110,21 @@ foreach side 0 1
     set mid_us = "$&mid_us"
     set low_us = "$&low_us"
     set high_us = "$&high_us"
-    set dev_vss = "$&dev_side"
+    set dev_vss = $deviation
   else
-    set dev_vdd = "$&dev_side"
+    set dev_vdd = $deviation
   end
+  let next = $side + 1
+  set side = "$&next"
 end
 
 echo "dev_pct = $worst"
 echo "dev_atest_vss_pct = $dev_vss"
-echo "dev_atest_vdd_pct = $dev_vdd"
+if $last_side > 0
+  echo "dev_atest_vdd_pct = $dev_vdd"
+end
 echo "mid_us = $mid_us"
 echo "min_us = $low_us"
 echo "max_us = $high_us"
-echo "offset_shift_mv = $shift"
 .endc
 .end

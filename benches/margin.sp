@@ -1,4 +1,4 @@
-* margin: saturation margin of every core device, loop residual and tail monitors over common mode
+* margin: saturation margin of every core device, loop residual, tail monitors and offset shift over common mode
 * The leaves are simulated from their schematics, since the device probes
 * do not reach an extracted core.
 .include build/spice/input_stage.spice
@@ -28,6 +28,8 @@ set points = "$&points"
 set n = sky130_fd_pr__nfet_01v8_lvt
 set p = sky130_fd_pr__pfet_01v8_lvt
 echo "cm cell device vds vdsat id" > margins.dat
+set vos_low = 1
+set vos_high = -1
 
 * devices by cell and type
 set input_n = ( xmn1 xmn2 xmnt xmf2 xmns1 xmns2 xmnc1 xmnc2 )
@@ -45,6 +47,14 @@ while $k < $points
   set cm = "$&cm"
   alter vcm dc = $cm
   op
+  let vos = v(out) - v(inp)
+  set vos = "$&vos"
+  if $vos < $vos_low
+    set vos_low = $vos
+  end
+  if $vos > $vos_high
+    set vos_high = $vos
+  end
   foreach d $input_n
     let vds = @m.xinput.{$d}.m{$n}[vds]
     let vdsat = @m.xinput.{$d}.m{$n}[vdsat]
@@ -73,5 +83,8 @@ while $k < $points
   set k = "$&next"
 end
 echo "points = $points"
+* the follower's offset from its lowest to its highest value over common mode
+let shift = 1e3*($vos_high - $vos_low)
+echo "offset_shift_mv = $&shift"
 .endc
 .end

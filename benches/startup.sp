@@ -36,6 +36,8 @@ foreach r 1u 100u
   alterparam ramp=$r
   reset
   let tstop = $r + 150u
+  * only the nodes measured are kept
+  save v(xdut.xamp.vbn) i(vdd) v(out) v(inp)
   tran 20n $&tstop 0 50n
   let last = length(time) - 1
   let vbn = v(xdut.xamp.vbn)

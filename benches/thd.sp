@@ -26,7 +26,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one period to settle, two measured, 200 points a period at most
+* one period to settle, two measured, 200 points a period at most; only the
+* measured nodes are kept
+save v(out) v(vref)
 tran 0.5u 300u 0 0.5u
 wrdata thd.dat v(out) v(vref)
 .endc

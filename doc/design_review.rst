@@ -120,13 +120,13 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R22
      - The gm bench holds X2 and Y2 where the amplifier does not.
      - minor
-     - The gm bench loads the core with the output stage, closes the loop at DC only and shorts X2 and Y2 with 1 F for the AC current, so there is no held level left to compare.
-     - gm bench.
+     - The gm bench loads the core with the output stage as a closed follower, so X2 and Y2 sit at the amplifier's own operating point, and reads gm from a current stepped into them in one transient (doc/gm_bench.md). The AC form with X2 and Y2 shorted by 1 F is kept as its known-answer check.
+     - gm bench, tests/test_gm_method.py.
    * - R23
      - Mismatch in the comparison moves gm: 5 to 17 % over ten seeds at tt.
      - serious
-     - Replicas at the main pairs' density with twice their L (N 64/1.2, P 72/4), about 27 mV of drive, long monitor tails, 80/8 follower devices and 120/16 or 152/16 subtracting sources ("gm error from the replicas' drive").
-     - row gm_offset_seeds, 30 seeds at each corner.
+     - Replicas and references at the main pairs' density and finger width with about three times their L (N 160/3, P 144/8, about 0.38 mV of pair sigma), each quad drawn over two rows, about 30 mV of drive from a string 1.41 um wide, long monitor tails, 80/8 follower devices and 120/16 or 152/16 subtracting sources. The comparison mirror stays 24/10 (0.44 mV) for the loop's phase margin ("gm error from the replicas' drive", "gm spread under mismatch on the extracted core").
+     - row gm_offset_seeds, 30 seeds at each corner on the extracted core, 100 mV steps.
    * - R24
      - The start-up circuit never releases, leaking 1.8 % of the reference and making the bias supply-sensitive.
      - serious

@@ -131,26 +131,27 @@ C {devices/lab_pin.sym} 220 1370 0 1 {name=l90 lab=NFN}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l91 lab=NFN}
 C {devices/lab_pin.sym} 220 1430 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 220 1400 0 1 {name=l93 lab=VSS}
-T {Replica drive string across VDD, about 5 uA. VLDM is about 27 mV across RS4 and 2 % less across RS2: at 50 mV the
+T {Replica drive string across VDD, about 5 uA, all 1.41 um wide: at 0.35 um the mismatch of RS2 and RS4 and of their contact heads
+was the largest term of the gm error at the ends. VLDM is about 30 mV across RS4 and 2 % less across RS2: at 50 mV the
 replicas' compression changes with their inversion level and reads as gm error. The smaller N drive weights the N
-reference down, which levels the P-only end against mid-supply (a few % high with equal drives). N replicas near 0.6 VDD, P near 0.3 VDD.} 140 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 1800 0 0 {name=RS1 L=138.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+reference down, which levels the P-only end against mid-supply (a few % high with equal drives). N replicas near 0.6 VDD, P near 0.3 VDD.} 140 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 1800 0 0 {name=RS1 L=558.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1770 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 200 1830 0 1 {name=l95 lab=VRNH}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 1800 0 0 {name=RS2 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 450 1800 0 0 {name=RS2 L=22.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 1770 0 1 {name=l97 lab=VRNH}
 C {devices/lab_pin.sym} 450 1830 0 1 {name=l98 lab=VRNL}
 C {devices/lab_pin.sym} 430 1800 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 1800 0 0 {name=RS3 L=97.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 1800 0 0 {name=RS3 L=392.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1770 0 1 {name=l100 lab=VRNL}
 C {devices/lab_pin.sym} 700 1830 0 1 {name=l101 lab=VRPH}
 C {devices/lab_pin.sym} 680 1800 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 950 1800 0 0 {name=RS4 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 950 1800 0 0 {name=RS4 L=22.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 950 1770 0 1 {name=l103 lab=VRPH}
 C {devices/lab_pin.sym} 950 1830 0 1 {name=l104 lab=VRPL}
 C {devices/lab_pin.sym} 930 1800 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1800 0 0 {name=RS5 L=102.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1800 0 0 {name=RS5 L=412.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=l106 lab=VRPL}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l108 lab=VSS}

@@ -200,24 +200,24 @@ C {devices/lab_pin.sym} 720 1570 0 1 {name=l145 lab=FB2}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l146 lab=KP2}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 720 1600 0 1 {name=l148 lab=VSS}
-T {Replicas (driven by -VLDM) and references (+VLDM) at the main pairs' current density, with twice their L for matching:
-N 64/1.2 and P 72/4, about 0.8 and 1.5 mV of offset sigma. References at I0/4 each, N and P.} 140 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2000 0 0 {name=MRN1 L=1.2 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Replicas (driven by -VLDM) and references (+VLDM) at the main pairs' current density and finger width, with about 3 times their L:
+N 160/3 and P 144/8, about 0.38 mV of pair offset sigma each at ss_cold, or 0.9 and 1.0 % sigma of gm error at the P-only end. References at I0/4 each, N and P.} 140 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2000 0 0 {name=MRN1 L=3 W=160 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1970 0 1 {name=l149 lab=TA}
 C {devices/lab_pin.sym} 180 2000 0 0 {name=l150 lab=VRNL}
 C {devices/lab_pin.sym} 220 2030 0 1 {name=l151 lab=SRN}
 C {devices/lab_pin.sym} 220 2000 0 1 {name=l152 lab=SRN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 2000 0 0 {name=MRN2 L=1.2 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 2000 0 0 {name=MRN2 L=3 W=160 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 1970 0 1 {name=l153 lab=TB}
 C {devices/lab_pin.sym} 430 2000 0 0 {name=l154 lab=VRNH}
 C {devices/lab_pin.sym} 470 2030 0 1 {name=l155 lab=SRN}
 C {devices/lab_pin.sym} 470 2000 0 1 {name=l156 lab=SRN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2000 0 0 {name=MRR1 L=1.2 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2000 0 0 {name=MRR1 L=3 W=160 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1970 0 1 {name=l157 lab=TA}
 C {devices/lab_pin.sym} 680 2000 0 0 {name=l158 lab=VRNH}
 C {devices/lab_pin.sym} 720 2030 0 1 {name=l159 lab=SRNR}
 C {devices/lab_pin.sym} 720 2000 0 1 {name=l160 lab=SRNR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 2000 0 0 {name=MRR2 L=1.2 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 2000 0 0 {name=MRR2 L=3 W=160 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 970 1970 0 1 {name=l161 lab=TB}
 C {devices/lab_pin.sym} 930 2000 0 0 {name=l162 lab=VRNL}
 C {devices/lab_pin.sym} 970 2030 0 1 {name=l163 lab=SRNR}
@@ -227,22 +227,22 @@ C {devices/lab_pin.sym} 1220 1970 0 1 {name=l165 lab=SRNR}
 C {devices/lab_pin.sym} 1180 2000 0 0 {name=l166 lab=VBN}
 C {devices/lab_pin.sym} 1220 2030 0 1 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 1220 2000 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 2000 0 0 {name=MRP1 L=4 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 2000 0 0 {name=MRP1 L=8 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1470 1970 0 1 {name=l169 lab=SRP}
 C {devices/lab_pin.sym} 1430 2000 0 0 {name=l170 lab=VRPL}
 C {devices/lab_pin.sym} 1470 2030 0 1 {name=l171 lab=BA}
 C {devices/lab_pin.sym} 1470 2000 0 1 {name=l172 lab=SRP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2000 0 0 {name=MRP2 L=4 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 2000 0 0 {name=MRP2 L=8 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1970 0 1 {name=l173 lab=SRP}
 C {devices/lab_pin.sym} 1680 2000 0 0 {name=l174 lab=VRPH}
 C {devices/lab_pin.sym} 1720 2030 0 1 {name=l175 lab=BB}
 C {devices/lab_pin.sym} 1720 2000 0 1 {name=l176 lab=SRP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 2000 0 0 {name=MRQ1 L=4 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 2000 0 0 {name=MRQ1 L=8 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1970 1970 0 1 {name=l177 lab=SRPR}
 C {devices/lab_pin.sym} 1930 2000 0 0 {name=l178 lab=VRPL}
 C {devices/lab_pin.sym} 1970 2030 0 1 {name=l179 lab=BB}
 C {devices/lab_pin.sym} 1970 2000 0 1 {name=l180 lab=SRPR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2200 0 0 {name=MRQ2 L=4 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2200 0 0 {name=MRQ2 L=8 W=144 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 2170 0 1 {name=l181 lab=SRPR}
 C {devices/lab_pin.sym} 180 2200 0 0 {name=l182 lab=VRPH}
 C {devices/lab_pin.sym} 220 2230 0 1 {name=l183 lab=BA}
@@ -253,8 +253,9 @@ C {devices/lab_pin.sym} 430 2200 0 0 {name=l186 lab=VBP}
 C {devices/lab_pin.sym} 470 2230 0 1 {name=l187 lab=SRPR}
 C {devices/lab_pin.sym} 470 2200 0 1 {name=l188 lab=VDD}
 T {Comparison as a folded cascode: fixed top sources, a cascoded NMOS mirror at the bottom, output INT (about 2.5 pF).
-The mirror is 24/10 in moderate inversion, because it carries the replicas' common-mode current, 5 to 20 uA over CM.
-VCPO and VCNC are local: TA and TB sit 0.3 V below VDD, so MCTA and MCTB have the output resistance the loop gain needs.} 140 2390 0 0 0.2 0.2 {}
+The mirror is 24/10 in moderate inversion, because it carries the replicas' common-mode current, 5 to 20 uA over CM. At 48/20 its gate
+capacitance took the loop's phase margin under 45 degrees, so it keeps 0.44 mV of pair sigma, 0.9 % sigma of gm at the P-only end.
+VCPO and VCNC are local: TA and TB sit 0.3 V below VDD, so MCTA and MCTB have the output resistance the loop gain needs.} 140 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2600 0 0 {name=MCTA L=8 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 2570 0 1 {name=l189 lab=VDD}
 C {devices/lab_pin.sym} 180 2600 0 0 {name=l190 lab=VBP}
@@ -486,7 +487,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1950 4000 0 0 {name=RSR2 L=702 model=res_h
 C {devices/lab_pin.sym} 1950 3970 0 1 {name=l365 lab=VSR}
 C {devices/lab_pin.sym} 1950 4030 0 1 {name=l366 lab=VSS}
 C {devices/lab_pin.sym} 1930 4000 0 0 {name=l367 lab=VSS}
-T {Estimated wire loads of INP, VSTEER and VTAIL, about 20 fF each. INT and INTG are one net in core.} 140 4250 0 0 0.2 0.2 {}
+T {Estimated wire loads of INP, VSTEER and VTAIL, about 20 fF each. INT and INTG are separate pins of core, joined in amp; the loop-gain bench breaks the loop there.} 140 4250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4400 0 0 {name=CWG model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 4370 0 1 {name=l368 lab=INP}
 C {devices/lab_pin.sym} 200 4430 0 1 {name=l369 lab=VSS}

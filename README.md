@@ -24,7 +24,7 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 |---|---|---|
 | amprailgain | spice/amprailgain.spice | amp, fb_string, testmux, testctl |
 | amp | spice/amp.spice | core, output_stage, bias |
-| core | spice/core.spice | input_stage, gm_loop |
+| core | spice/core.spice, drawn by layout/core.tcl | input_stage and gm_loop, drawn as one cell and simulated as extracted (doc/layout.md) |
 | input_stage | xschem/input_stage.sch | lvt pairs, 70 % fixed tails, cascoded summing circuit at a PTAT drop from the rails, floating current source |
 | gm_loop | xschem/gm_loop.sch | tail monitors with flipped followers, replica and reference transconductors, folded-cascode comparison, steering pair, whole-tail folding-node compensation |
 | output_stage | xschem/output_stage.sch | lvt class-AB output, Miller caps with res_high_po nulling resistors |
@@ -50,7 +50,7 @@ RSTN must be held low while VDD ramps, because the kit's flip-flops have no powe
 
 ## Results
 
-The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. Every figure comes from the schematic netlists, since nothing is drawn yet. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
+The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
 Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 05:04 UTC at commit 9e79e86 (clean).
@@ -84,7 +84,7 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 
 ## Tools
 
-The project needs the `signoff` command on PATH, besides ngspice, xschem, Yosys, Python 3 with the packages in requirements.txt, and the SKY130 kit under PDK_ROOT. `signoff run` judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command on PATH, besides ngspice, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with the packages in requirements.txt, and the SKY130 kit under PDK_ROOT. `signoff run` judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -95,6 +95,16 @@ make function    # whole amplifier from power-up at tt, prints the gain table
 make test        # tests of the measurement and netlist scripts
 ```
 
+The benches are plain ngspice decks in benches/, one for each row of the specification or group of rows. benches/gm.sp reads gm from one transient over common mode (doc/gm_bench.md). benches/margin.sp prints, over common mode at every corner, the smallest saturation margin of a core device with its name, the loop residual, the monitor-to-tail ratio and the follower's offset shift; it runs the core's schematic, since device probes do not reach an extracted netlist, so these figures stay out of the gm bench, which runs the extracted core.
+
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
-`make signoff` runs the whole sign-off, and `make results` then copies its spec table into this file. `.ci/run` does all of it from a clean clone.
+`make layout` draws the core in batch Magic into build/layout and writes its LVS schematic, build/spice/core_lvs.spice; `make layout-png` redraws doc/layout.png. doc/layout.md describes the floorplan and its matching.
+
+`make signoff` runs both sign-off configurations: signoff/amprailgain.toml, every row of the specification on the whole amplifier with its core extracted, then signoff/core.toml, the core alone with DRC, LVS, extraction and its gm row. `make results` then copies the first one's spec table into this file. `.ci/run` does all of it from a clean clone.
+
+## Layout
+
+![core layout](doc/layout.png)
+
+The core (the input pairs and the constant-gm loop) is drawn by one Magic Tcl script, with the input pairs and the replica and reference pairs in common-centroid arrays with dummies. doc/layout.md has the floorplan, the matching groups and the wiring loads found by extraction.
