@@ -21,7 +21,12 @@
 * one segment per level: the level ramps in over tramp at its start, the
 * injected current turns over at its start and at its middle
 .param tseg=35u tramp=4u iinj=0.5u
-.param points={floor((vdd - 0.2)/step + 1e-6) + 1}
+* an even number of equal intervals no wider than step, so that 0.1 V,
+* VDD/2 and VDD-0.1 V are levels at every supply
+.param widest={step}
+.param intervals={2*ceil((vdd - 0.2)/(2*widest) - 1e-6)}
+.param pitch={(vdd - 0.2)/intervals}
+.param points={intervals + 1}
 .tran 0.5u {points*tseg} 0 0.5u
 VLEVELS LEVELSN 0 {levels}
 RLEVELS LEVELSN 0 1meg
@@ -36,7 +41,7 @@ RIINJ IINJN 0 1meg
 VDD VDD 0 {vdd}
 VREFS VREFS 0 {vdd/2}
 RVREF VREFS VREF 100
-BCM CMS 0 V = 0.1 + {step}*max(0, floor(time/tseg) - 1 + min((time - tseg*floor(time/tseg))/tramp, 1))
+BCM CMS 0 V = 0.1 + {pitch}*max(0, floor(time/tseg) - 1 + min((time - tseg*floor(time/tseg))/tramp, 1))
 RINP CMS INP 1k
 BIX 0 X2 I = iinj*(-1 + 2*min((time - tseg*floor(time/tseg))/tramp, 1) - 2*min(max(time - tseg*floor(time/tseg) - tseg/2, 0)/tramp, 1))
 BIY 0 Y2 I = iinj*(-1 + 2*min((time - tseg*floor(time/tseg))/tramp, 1) - 2*min(max(time - tseg*floor(time/tseg) - tseg/2, 0)/tramp, 1))

@@ -42,12 +42,14 @@ RAT ATEST 0 100
 set num_threads=1
 op
 let step = v(stepn)
-let points = floor((v(vdd) - 0.2)/step + 1e-6) + 1
-set step = "$&step"
+let intervals = 2*ceil((v(vdd) - 0.2)/(2*step) - 1e-6)
+let pitch = (v(vdd) - 0.2)/intervals
+let points = intervals + 1
+set pitch = "$&pitch"
 set points = "$&points"
 set k = 0
 while $k < $points
-  let cm = 0.1 + $k*$step
+  let cm = 0.1 + $k*$pitch
   set level = "$&cm"
   alter vcm dc = $level
   ac lin 1 10 10

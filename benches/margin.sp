@@ -23,8 +23,11 @@ CLOAD OUT 0 10p
 set num_threads=1
 op
 let top = v(vdd) - 0.1
-let points = floor((top - 0.1)/0.05 + 1e-6) + 1
+let intervals = 2*ceil((top - 0.1)/0.1 - 1e-6)
+let pitch = (top - 0.1)/intervals
+let points = intervals + 1
 set points = "$&points"
+set pitch = "$&pitch"
 set n = sky130_fd_pr__nfet_01v8_lvt
 set p = sky130_fd_pr__pfet_01v8_lvt
 echo "cm cell device vds vdsat id" > margins.dat
@@ -43,7 +46,7 @@ set loop_p = ( xmnb xmna xmnb2 xmnb3 xmnb4 xmkn3 xmfc1 xmfc2 xmmp xmtpm xmtpma x
 
 set k = 0
 while $k < $points
-  let cm = 0.1 + $k*0.05
+  let cm = 0.1 + $k*$pitch
   set cm = "$&cm"
   alter vcm dc = $cm
   op

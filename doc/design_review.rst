@@ -126,7 +126,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - Mismatch in the comparison moves gm: 5 to 17 % over ten seeds at tt.
      - serious
      - Replicas and references at the main pairs' density and finger width with about three times their L (N 160/3, P 144/8, about 0.38 mV of pair sigma), each quad drawn over two rows, about 30 mV of drive from a string 1.41 um wide, long monitor tails, 80/8 follower devices and 120/16 or 152/16 subtracting sources. The comparison mirror stays 24/10 (0.44 mV) for the loop's phase margin ("gm error from the replicas' drive", "gm spread under mismatch on the extracted core").
-     - row gm_offset_seeds, 30 seeds at each corner on the extracted core, 100 mV steps.
+     - row gm_offset_seeds, 30 seeds at each corner on the extracted core, levels at most 100 mV apart.
    * - R24
      - The start-up circuit never releases, leaking 1.8 % of the reference and making the bias supply-sensitive.
      - serious

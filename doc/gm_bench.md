@@ -18,4 +18,8 @@ The AC form is kept as benches/gm_ac.sp: 1 F from X2 and Y2 to ground and a DC-o
 
 ## Grid
 
-gm_flatness and gm_flatness_core use 25 mV steps with ATEST at each rail. The seed row gm_offset_seeds uses 100 mV steps with ATEST at VSS, the levels 0.1, 0.2, ... V. On six seeds at ss_cold on the extracted core, with the replicas and string as now drawn, the 25 mV grid read at most 0.47 % more than the 100 mV levels within it (`signoff sim signoff/amprailgain.toml gm --corner ss_cold --at levels=1 --at step=0.025 --samples 6`). The misses of 0.41 and 0.47 % came in seeds whose deviation was under 2 %, with the peak in a transition between the pairs; in the two seeds over 5 % the peak sat at the P-only end and the miss was 0.02 % or less. The seed row's limit is therefore 9.5 %, the specification's 10 % less the largest miss seen.
+The levels are spaced evenly from 0.1 V to VDD-0.1 V over an even number of intervals no wider than the step that the row sets, so both ends and VDD/2 are always levels. gm_flatness and gm_flatness_core use steps of at most 25 mV with ATEST at each rail, and the seed row gm_offset_seeds steps of at most 100 mV with ATEST at VSS (17 levels at 1.62 and 1.8 V, 19 at 1.98 V). The margin bench uses the same rule with 50 mV. tests/test_cm_grid.py checks the rule at the three supplies.
+
+The first form of the grid was 0.1 V plus whole steps. It stopped short of the top end wherever VDD - 0.2 V was not a whole number of steps: at 1.62 V it ended at 1.50 V, 20 mV short, and with 100 mV steps at 1.98 V it ended at 1.80 V, 80 mV short, so the P pair's last stretch before it turns off was never looked at. The figures of the CI run at commit 6c23c67 and of every earlier run come from that grid.
+
+The seed row's limit allows for the levels it skips. On six seeds at ss_cold on the extracted core, with the replicas and string as now drawn, the 25 mV grid read at most 0.47 % more than the 100 mV levels within it (`signoff sim signoff/amprailgain.toml gm --corner ss_cold --at levels=1 --at step=0.025 --samples 6`). This was measured on the first grid, whose 100 mV levels were a subset of the 25 mV ones, and has not been run again on the present one, whose coarse levels are no wider apart. The misses of 0.41 and 0.47 % came in seeds whose deviation was under 2 %, with the peak in a transition between the pairs; in the two seeds over 5 % the peak sat at the P-only end and the miss was 0.02 % or less. The seed row's limit is therefore 9.5 %, the specification's 10 % less the largest miss seen.
