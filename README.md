@@ -50,36 +50,45 @@ RSTN must be held low while VDD ramps, because the kit's flip-flops have no powe
 
 ## Results
 
-The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
+The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. The Status column is the sign-off command's own wording, which reads "on the schematic" whenever any block of a deck comes from its schematic, so it reads so for the rows with the extracted core too. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
-Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 05:04 UTC at commit 9e79e86 (clean).
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 13:22 UTC at commit 495a14f (clean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 17.628 | % | ff_hot | 8.901 | 17.628 | missed on the schematic |
-| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -69.162 | dB | ff_hot | -82.774 | -69.162 | met on the schematic |
-| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 64.196 | deg | ff_hot | 64.196 | 68.219 | met on the schematic |
-| open-loop DC gain into 10 kOhm | at least 70 | 61.811 | dB | ff_hot | 61.811 | 89.009 | missed on the schematic |
-| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 18.45 | nV/rtHz | ff_hot | 17.98 | 18.45 | met on the schematic |
-| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 1.0216 | mV | tt cmpoint=1, sigma of 30 samples | 0.79976 | 1.0216 | met on the schematic |
-| supply current at typical | at most 360 | 301.33 | uA | tt | 301.33 | 301.33 | met on the schematic |
-| total input gm within 5 % | at most 5 | 17.628 | % | ff_hot | 8.901 | 17.628 | missed on the schematic (stretch) |
-| THD at gain 1 below -70 dB at typical | at most -70 | -82.774 | dB | tt | -82.774 | -82.774 | met on the schematic (stretch) |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.077176 | % | tt | 0.077176 | 0.077176 | met on the schematic |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.73511 | % | ff_hot | 0.031858 | 0.73511 | met on the schematic |
-| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 63.363 | deg | ff_hot | 63.363 | 72.139 | met on the schematic |
-| phase margin of the constant-gm loop at every common mode | at least 45 | 87.367 | deg | ff_hot | 87.367 | 93.013 | met on the schematic |
-| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 114.91 | kHz | ff_hot | 114.91 | 218.88 | met on the schematic |
-| bias, loop and output settled after slow and fast supply ramps | at most 50 | 3.3211 | us | ss_cold | 0.96331 | 3.3211 | met on the schematic |
+| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 2.7031 | % | ff_hot | 1.4603 | 2.7031 | met on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -71.908 | dB | ss_cold | -83.271 | -71.908 | met on the schematic |
+| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 68.228 | deg | ff_hot | 68.228 | 77.435 | met on the schematic |
+| open-loop DC gain into 10 kOhm | at least 70 | 57.206 | dB | ff_hot | 57.206 | 61.822 | missed on the schematic |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 22.792 | nV/rtHz | ff_hot | 20.046 | 22.792 | met on the schematic |
+| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 0.85753 | mV | tt cmpoint=1, sigma of 30 samples | 0.66439 | 0.85753 | met on the schematic |
+| supply current at typical | at most 360 | 350.75 | uA | tt | 350.75 | 350.75 | met on the schematic |
+| total input gm within 5 % | at most 5 | 2.7031 | % | ff_hot | 1.4603 | 2.7031 | met on the schematic (stretch) |
+| THD at gain 1 below -70 dB at typical | at most -70 | -76.912 | dB | tt | -76.912 | -76.912 | met on the schematic (stretch) |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.1364 | % | tt | 0.1364 | 0.1364 | met on the schematic |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.30794 | % | ff_hot | 0.12872 | 0.30794 | met on the schematic |
+| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 65.501 | deg | ff_hot | 65.501 | 75.841 | met on the schematic |
+| phase margin of the constant-gm loop at every common mode | at least 45 | 56.521 | deg | ff_hot | 56.521 | 63.02 | met on the schematic |
+| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 135.78 | kHz | tt | 135.78 | 142.76 | met on the schematic |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | 15.576 | us | ss_cold | 8.0104 | 15.576 | met on the schematic |
 | model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 |  | % |  |  |  | not measured |
 | self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 855.99 | Ohm | ss_cold | 230.46 | 855.99 | met on the schematic |
-| worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | 768.38 | Ohm | ss_cold | 194.46 | 768.38 | met on the schematic |
+| worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 856 | Ohm | ss_cold | 230.46 | 856 | met on the schematic |
+| worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | 785.49 | Ohm | ss_cold | 298.3 | 785.49 | met on the schematic |
+| largest current into or out of VSTEER or VTAIL with the test mux off, ATEST held at VSS or VDD through 100 Ohm, both nodes from 0.1 V to VDD-0.1 V | at most 10 | 3.9724 | nA | ff_hot | 0.0018992 | 3.9724 | met on the schematic |
+| current into the idle route's node while the other route drives ATEST, both nodes from 0.1 V to VDD-0.1 V | at most 10 | 3.9724 | nA | ff_hot | 0.0018992 | 3.9724 | met on the schematic |
+| output quiescent current from its value at VREF, common mode 0.1 V to VDD-0.1 V, no load current | at most 25 | 2.7677 | % | tt | 2.4962 | 2.7677 | met on the schematic |
+| smallest VDS - VDSAT of a core device over common mode, tails of a pair that has turned off aside, on the schematic | at least 50 | 51.01 | mV | ff_hot | 51.01 | 66.19 | met on the schematic |
+| imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | 0.8403 | % | ff_hot | 0.4403 | 0.8403 | met on the schematic |
+| start-up current into the bias once running, in percent of the reference current | at most 0.1 | 6.2035e-10 | % | ff_hot | 2.0149e-17 | 6.2035e-10 | met on the schematic |
+| total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | 6.1639 | % | ss_cold levels=1 step=0.1 sample 2 | 0.90176 | 6.1639 | met on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | -63.111 | dB | tt sample 3 | -84.395 | -63.111 | met on the schematic |
+| worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | 0.51151 | % | ss_cold sample 16 | 0.028977 | 0.51151 | met on the schematic |
 <!-- results end -->
 
 ## Tools

@@ -102,14 +102,14 @@ All pins are m3 rectangles on the bottom edge, from y = -3 to -2 um, at the feet
 
 ## Sign-off
 
-`signoff run signoff/core.toml` checks the cell alone: KLayout and Magic DRC, LVS against build/spice/core_lvs.spice, capacitance extraction, and the row gm_flatness_core on the extracted core at tt, ss_cold and ff_hot. In the CI run on a clean clone at commit 6c23c67 (2026-12-25, 16 min 20 s for the whole of CI on 8 cores) it took under 3 minutes, most of it the gm bench on the extracted netlist. `signoff extract signoff/core.toml core` writes build/extracted/core.spice in a few seconds while editing. The planted fault tests/faults/core_copied_drain.patch puts MCNB's drain on OA, and LVS must refuse it.
+`signoff run signoff/core.toml` checks the cell alone: KLayout and Magic DRC, LVS against build/spice/core_lvs.spice, capacitance extraction, and the row gm_flatness_core on the extracted core at tt, ss_cold and ff_hot. In the CI run on a clean clone at commit 495a14f (2026-12-25, 16 min 13 s for the whole of CI on 8 cores) it took under 3 minutes, most of it the gm bench on the extracted netlist. `signoff extract signoff/core.toml core` writes build/extracted/core.spice in a few seconds while editing. The planted fault tests/faults/core_copied_drain.patch puts MCNB's drain on OA, and LVS must refuse it.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
 | LVS | 111 devices and 22 ports match |
 | Extracted wiring | 14,951 fF in all, most of it to VDD and VSS |
-| gm_flatness_core, at most 10 % | 1.46 % at tt, 1.85 % at ss_cold, 2.72 % at ff_hot (CI run at commit 6c23c67) |
+| gm_flatness_core, at most 10 % | 1.46 % at tt, 1.84 % at ss_cold, 2.70 % at ff_hot (CI run at commit 495a14f) |
 | Planted fault | caught by LVS (port INT lacks an nfet source/drain) |
 
 The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` on this layout, INP carries 230 fF, with gate tracks across both pair rows out to the monitors, INN 123 fF, INT 286 fF, X2 119 fF, Y2 63 fF and INTG 47 fF, with 22 fF between INP and INN.
