@@ -23,6 +23,7 @@
 .param tseg=35u tramp=4u iinj=0.5u
 * an even number of equal intervals no wider than step, so that 0.1 V,
 * VDD/2 and VDD-0.1 V are levels at every supply
+* the sign-off sets step only where the deck writes {step} itself
 .param widest={step}
 .param intervals={2*ceil((vdd - 0.2)/(2*widest) - 1e-6)}
 .param pitch={(vdd - 0.2)/intervals}

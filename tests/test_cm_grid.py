@@ -21,16 +21,16 @@ SUPPLIES = [1.62, 1.8, 1.98]
 def evaluate(tmp_path, lines, vdd, step):
     """Run the grid lines with a bare supply, return (pitch, points)."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = ["grid", f".param vdd={vdd} step={step}"]
-    deck += [line for line in lines if line.startswith(".param")]
-    deck += ["VDD VDD 0 {vdd}", "RDD VDD 0 1k",
-             "VPITCH PITCHN 0 {pitch}" if any(l.startswith(".param pitch") for l in lines) else "",
-             "RPITCH PITCHN 0 1k",
-             "VPOINTS POINTSN 0 {points}" if any(l.startswith(".param points") for l in lines) else "",
-             "RPOINTS POINTSN 0 1k",
-             ".control", "op", f"let step = {step}", "let pitch = v(pitchn)", "let points = v(pointsn)"]
-    deck += [line for line in lines if line.startswith("let ")]
-    deck += ['echo "grid $&pitch $&points"', ".endc", ".end"]
+    params = [line for line in lines if line.startswith(".param")]
+    lets = [line for line in lines if line.startswith("let ")]
+    deck = ["grid", f".param vdd={vdd} step={step}", *params, "VDD VDD 0 {vdd}", "RDD VDD 0 1k"]
+    if params:
+        deck += ["VPITCH PITCHN 0 {pitch}", "RPITCH PITCHN 0 1k",
+                 "VPOINTS POINTSN 0 {points}", "RPOINTS POINTSN 0 1k"]
+    deck += [".control", "op", f"let step = {step}"]
+    if params:
+        deck += ["let pitch = v(pitchn)", "let points = v(pointsn)"]
+    deck += [*lets, 'echo "grid $&pitch $&points"', ".endc", ".end"]
     (tmp_path / "grid.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "grid.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=60)
@@ -47,13 +47,13 @@ def grid_lines(bench):
     return lines
 
 
+# margin.sp has its own 50 mV step
 @pytest.mark.parametrize("bench, step", [("gm.sp", 0.025), ("gm.sp", 0.1), ("gm_ac.sp", 0.1),
-                                         ("margin.sp", None)])
+                                         ("margin.sp", 0.05)])
 @pytest.mark.parametrize("vdd", SUPPLIES)
 def test_ends_and_middle_are_levels(tmp_path, bench, step, vdd):
-    pitch, points = evaluate(tmp_path, grid_lines(bench), vdd, step or 0.05)
-    widest = step or 0.05
-    assert 0 < pitch <= widest + 1e-6
+    pitch, points = evaluate(tmp_path, grid_lines(bench), vdd, step)
+    assert 0 < pitch <= step + 1e-6
     assert points % 2 == 1
     assert abs(0.1 + (points - 1) * pitch - (vdd - 0.1)) < 1e-4
     assert abs(0.1 + (points - 1) // 2 * pitch - vdd / 2) < 1e-4
