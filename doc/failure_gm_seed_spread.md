@@ -4,7 +4,7 @@ The first run of the seed row gm_offset_seeds on the extracted core, 30 seeds at
 
 ## Cause
 
-Only the loop's replica side moves gm differently at the ends and at mid-supply: the references set the target everywhere alike, but at the P-only end the N replica carries no current, so an error on the N side moves mid-supply and not the end. Two runs on the schematic at ss_cold found the terms:
+Only the loop's replica side moves gm differently at the ends and at mid-supply: the references set the target everywhere alike, but at the P-only end the N replica carries no current, so an error on the N side moves mid-supply and not the end. Two runs on the schematic at ss_cold found the terms. Both used scratch copies of the gm bench with a gate-offset source or with the kit's mismatch switched off per group; those decks are not kept in the repository.
 
 - A gate-offset source of 1 mV on one device at a time gave each device's weight on the end-to-mid ratio: 2.3 %/mV for the N replica, 2.6 %/mV for the P replica and 2.1 %/mV for the comparison mirror MCBA/MCBB. With the VGS sigma of each geometry (40 copies of it in one mismatch run), the replicas of 64/1.2 and 72/4 gave 2.1 and 1.9 % of gm sigma at the P-only end, about 0.95 and 0.75 mV of pair offset.
 - Mismatch switched on in one group of devices at a time (the others given the kit's models with the mismatch term set to zero), 30 seeds each, gave a sigma at the P-only end of 1.33 % from the bias block, 1.13 % from the comparison and replicas, 0.69 % from the rest of the loop and 0.16 % from the input stage. In the bias block it was the replica drive string: RS2 and RS4 were 5 um of 0.35 um poly, whose body and contact heads set VLDM for the N and P sides apart.
