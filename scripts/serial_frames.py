@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Write the serial-port stimulus of benches/test_mode.sp between its frame markers."""
+
+import argparse
+import sys
+from pathlib import Path
+
+KEY = 0xA35C
+PERIOD_NS = 100
+EDGE_NS = 2
+BEGIN = "* serial frames: written by scripts/serial_frames.py, do not edit by hand"
+END = "* end of serial frames"
+
+# start in us, key, route, number of bits sent
+FRAMES = [
+    (30, KEY ^ 0x0001, 0b01, 18),
+    (34, KEY, 0b01, 17),
+    (38, KEY, 0b01, 19),
+    (42, KEY, 0b11, 18),
+    (50, KEY, 0b01, 18),
+    (270, KEY, 0b10, 18),
+    (490, KEY, 0b00, 18),
+]
+
+
+def frame_bits(key, route, count):
+    """MSB first: the key, the route, then zeros past 18 bits; a short frame stops early."""
+    word = (key << 2) | route
+    bits = [(word >> (17 - index)) & 1 for index in range(18)]
+    return (bits + [0] * count)[:count]
+
+
+def pwl(points):
+    text = []
+    for time_ns, high in points:
+        level = "{vdd}" if high else "0"
+        text.append(f"{time_ns:g}n {level}")
+    lines = []
+    for start in range(0, len(text), 6):
+        lines.append("+ " + " ".join(text[start:start + 6]))
+    return lines
+
+
+def stimulus(frames):
+    csn = [(0, 1)]
+    sck = [(0, 0)]
+    sdi = [(0, 0)]
+    for start_us, key, route, count in frames:
+        start = start_us * 1000
+        csn += [(start, 1), (start + EDGE_NS, 0)]
+        for index, bit in enumerate(frame_bits(key, route, count)):
+            change = start + index * PERIOD_NS + 5
+            if bit != sdi[-1][1]:
+                sdi += [(change, sdi[-1][1]), (change + EDGE_NS, bit)]
+            rise = start + index * PERIOD_NS + PERIOD_NS // 2
+            fall = start + (index + 1) * PERIOD_NS
+            sck += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+        end = start + count * PERIOD_NS + PERIOD_NS // 2
+        csn += [(end, 0), (end + EDGE_NS, 1)]
+        if sdi[-1][1]:
+            sdi += [(end, 1), (end + EDGE_NS, 0)]
+
+    lines = [BEGIN]
+    for name, points in (("CSN", csn), ("SCK", sck), ("SDI", sdi)):
+        lines.append(f"V{name} {name}S 0 pwl(")
+        lines += pwl(points)
+        lines.append("+ )")
+        lines.append(f"R{name} {name}S {name} 100")
+    lines.append(END)
+    return lines
+
+
+def rewrite(deck_text):
+    lines = deck_text.splitlines()
+    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
+        raise SystemExit("the deck must hold the frame markers exactly once")
+    first, last = lines.index(BEGIN), lines.index(END)
+    if last < first:
+        raise SystemExit("the end marker comes before the begin marker")
+    return "\n".join(lines[:first] + stimulus(FRAMES) + lines[last + 1:]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", nargs="?", default="benches/test_mode.sp")
+    args = parser.parse_args()
+    path = Path(args.deck)
+    path.write_text(rewrite(path.read_text()))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
