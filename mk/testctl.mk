@@ -26,3 +26,12 @@ build/spice/testctl.spice: build/syn/testctl.v scripts/cells2spice.py $(TESTCTL_
 	@mkdir -p build/spice
 	@rm -f $@
 	$(PYTHON) scripts/cells2spice.py $< --top testctl --cells $(TESTCTL_CELLS) -o $@
+
+# Icarus bench and reset test, on the RTL and the synthesised netlist
+.PHONY: logic flow
+logic: build/spice/testctl.spice
+	SIGNOFF_DIR=build/logic SIGNOFF_NETLIST=build/spice/testctl.spice sh scripts/logic_bench.sh
+
+# stock OpenROAD flow at the slow and fast corners, in build/flow
+flow: deps
+	sh flow/run.sh

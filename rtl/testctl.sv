@@ -1,7 +1,8 @@
-// Gain select and test control of the amplifier. G1 G0 pick the feedback
-// tap, and GSEL drives the string's transmission gates one-hot, from gain 1
-// (00) to gain 8 (11). The serial test port is not decoded yet, so CSN, SCK,
-// SDI and RSTN are unused and TSEL stays at 00 with test mode off.
+// Gain select and test control of the amplifier. G1 G0 drive the feedback
+// string's gates one-hot on GSEL, from gain 1 (00) to gain 8 (11). A test frame
+// of a 16-bit key and a 2-bit route is shifted in MSB first on SCK while CSN is
+// low, and CSN rising commits it only if exactly 18 bits came with the right key.
+// In test mode GSEL is forced to gain 1 and TSEL routes VSTEER or VTAIL to ATEST.
 module testctl (
     input  logic       G1,
     input  logic       G0,
@@ -13,17 +14,59 @@ module testctl (
     output logic [1:0] TSEL
 );
 
-  // gain decode
-  always_comb begin
-    unique case ({G1, G0})
-      2'b00: GSEL = 4'b0001;
-      2'b01: GSEL = 4'b0010;
-      2'b10: GSEL = 4'b0100;
-      2'b11: GSEL = 4'b1000;
-    endcase
+  localparam logic [15:0] KEY = 16'hA35C;
+  localparam logic [4:0] FRAME_BITS = 5'd18;
+
+  // The route code is the TSEL it drives, since TSEL0 routes VSTEER and
+  // TSEL1 routes VTAIL in the test mux.
+  localparam logic [1:0] ROUTE_OFF = 2'b00;
+  localparam logic [1:0] ROUTE_RESERVED = 2'b11;
+
+  logic [17:0] frame;
+  logic [4:0] count;
+  logic [1:0] route;
+  logic count_clear_n;
+  logic frame_valid;
+
+  // frame shift register
+  always_ff @(posedge SCK or negedge RSTN) begin
+    if (!RSTN) frame <= '0;
+    else frame <= {frame[16:0], SDI};
   end
 
-  // test mux select
-  assign TSEL = 2'b00;
+  // bit counter, saturating one past a full frame
+  // CSN high holds it at zero, so every frame counts from its own first bit.
+  assign count_clear_n = RSTN & ~CSN;
+
+  always_ff @(posedge SCK or negedge count_clear_n) begin
+    if (!count_clear_n) count <= '0;
+    else if (count != FRAME_BITS + 5'd1) count <= count + 5'd1;
+  end
+
+  // commit on CSN rising
+  // CSN rising also clears the counter, so the commit must take the count
+  // from before the clear. The clear reaches route through the reset-to-Q arc
+  // of the counter, and the flow times that path for hold.
+  assign frame_valid = count == FRAME_BITS && frame[17:2] == KEY && frame[1:0] != ROUTE_RESERVED;
+
+  always_ff @(posedge CSN or negedge RSTN) begin
+    if (!RSTN) route <= ROUTE_OFF;
+    else if (frame_valid) route <= frame[1:0];
+  end
+
+  assign TSEL = route;
+
+  // gain decode, gain 1 in test mode
+  always_comb begin
+    if (route != ROUTE_OFF) GSEL = 4'b0001;
+    else begin
+      case ({G1, G0})
+        2'b00: GSEL = 4'b0001;
+        2'b01: GSEL = 4'b0010;
+        2'b10: GSEL = 4'b0100;
+        default: GSEL = 4'b1000;
+      endcase
+    end
+  end
 
 endmodule
