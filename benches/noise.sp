@@ -16,7 +16,9 @@ VCSN CSNS 0 {vdd}
 RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
-VRST RSTS 0 {vdd}
+* reset held, since the test register has no power-on state and this bench
+* starts from an operating point
+VRST RSTS 0 0
 RRST RSTS RSTN 100
 
 Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain

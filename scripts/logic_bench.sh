@@ -45,7 +45,7 @@ run() {
     iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$@" >"$out/$name.compile.log" 2>&1 ||
         fail "$name does not compile, see $out/$name.compile.log"
     vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1 || fail "$name stopped, see $out/$name.log"
-    grep '^FAIL' "$out/$name.log" | sed "s/^FAIL /FAIL $name: /"
+    grep '^FAIL' "$out/$name.log" | head -n 10 | sed "s/^FAIL /FAIL $name: /"
     value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$out/$name.log")
     test "$(echo "$value" | wc -w)" -eq 1 || fail "$name printed no single $figure"
     echo "$name: $figure = $value"

@@ -31,7 +31,7 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | bias | xschem/bias.sch | beta multiplier with a start-up that releases, PTAT cascode gates, class-AB and floating-source stacks, replica drive string |
 | fb_string | xschem/fb_string.sch | eight res_high_po units from OUT to VREF, lvt gates to INN |
 | testmux | xschem/testmux.sch | lvt gates from VSTEER and VTAIL to ATEST |
-| testctl | rtl/testctl.sv | gain decode, synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
+| testctl | rtl/testctl.sv | gain decode, serial key and test mode (doc/testctl.md), synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
 
 ## Pins
 
@@ -42,7 +42,7 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | VREF | input | reference at VDD/2, the bottom of the gain string |
 | OUT | output | drives 10 kOhm to VREF and 10 pF |
 | G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
-| CSN, SCK, SDI | input | serial test port, not decoded yet |
+| CSN, SCK, SDI | input | serial test port, 18-bit frames of key and route set the test mode (doc/testctl.md) |
 | RSTN | input | reset of the test logic, held low while VDD ramps |
 | ATEST | inout | analog test pin, off in normal operation |
 

@@ -1,0 +1,82 @@
+# testctl
+
+testctl is the small digital block of the amplifier. It turns the gain code on G1 G0 into the one-hot GSEL lines of the feedback string, and it holds the test mode that production test sets through a three-wire serial port. In test mode the gain is forced to 1 and TSEL connects VSTEER or VTAIL to ATEST through the test mux. The RTL is rtl/testctl.sv, synthesised onto sky130_fd_sc_hd cells by syn/testctl.ys and converted to SPICE for the transistor benches by scripts/cells2spice.py.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| G1, G0 | in | gain code, 00 is gain 1 and 11 is gain 8 |
+| CSN | in | frame select, active low |
+| SCK | in | serial clock, data taken on the rising edge |
+| SDI | in | serial data, MSB first |
+| RSTN | in | asynchronous reset of the test logic, active low |
+| GSEL3..GSEL0 | out | one-hot gain select, GSEL0 for gain 1 |
+| TSEL1, TSEL0 | out | test mux select, TSEL0 routes VSTEER and TSEL1 routes VTAIL |
+
+## Normal operation
+
+Out of test mode GSEL follows G1 G0 with no clock, and TSEL is 00, so the test mux is off.
+
+| G1 G0 | Gain | GSEL3..GSEL0 |
+|---|---|---|
+| 00 | 1 | 0001 |
+| 01 | 2 | 0010 |
+| 10 | 4 | 0100 |
+| 11 | 8 | 1000 |
+
+## Serial frames
+
+A frame is sent with CSN low. SDI is taken on every rising edge of SCK, MSB first, into an 18-bit shift register, and a bit counter counts the edges. The counter stops at 19, and it is held at zero while CSN is high. When CSN rises, the frame is committed only if exactly 18 bits arrived, the first 16 equal the key 0xA35C and the route is not 11. Any other frame (17 bits, 19 or more, a wrong key, or route 11) changes nothing.
+
+| Bits, in order sent | Contents |
+|---|---|
+| 1 to 16 | key, 0xA35C, MSB first |
+| 17, 18 | route |
+
+| Route | Effect | TSEL1 TSEL0 | GSEL |
+|---|---|---|---|
+| 00 | leave test mode | 00 | from G1 G0 |
+| 01 | VSTEER to ATEST | 01 | gain 1 |
+| 10 | VTAIL to ATEST | 10 | gain 1 |
+| 11 | reserved, ignored | unchanged | unchanged |
+
+For example, routing VSTEER sends 1010 0011 0101 1100 01 (0x28D71 as an 18-bit word), and leaving test mode sends 1010 0011 0101 1100 00.
+
+## Serial timing
+
+SCK may run at up to 20 MHz. These are the rules that the flow's constraints (flow/constraint.sdc) assume.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| SCK period | 50 | | ns |
+| SCK high, SCK low | 25 | | ns |
+| SDI change after SCK falls | 0 | 10 | ns |
+| CSN falling to the first SCK rising edge | 25 | | ns |
+| last SCK rising edge to CSN rising | 25 | | ns |
+| CSN high between frames | 50 | | ns |
+
+SCK edges while CSN is high are not counted.
+
+CSN rising both commits the frame and clears the counter, so the commit register must take the count from before the clear. This is a hold path from CSN through the counter's reset-to-Q arc into the commit register. OpenSTA leaves reset-to-Q arcs out by default, so the constraints set sta_preset_clear_arcs_enabled, and the flow repairs and reports that path with the others. We also keep clock tree synthesis off the counter's clear net (flow/cts_setup.tcl), because it would otherwise take the net for a branch of the CSN tree and pad the real tree to match it.
+
+## Reset
+
+The kit's flip-flops have no power-on state. RSTN must be held low while VDD ramps. The benches hold it low during their supply ramp, or throughout when they start from an operating point. RSTN low clears the test mode, the counter and the shift register, so the gain decode works with RSTN held low. RSTN may only be released while CSN is high and SCK is low, which is why the constraints leave it untimed.
+
+## Verification
+
+`make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every gain code, RSTN in test mode, and 400 random frames from a fixed seed. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/counter_stops_at_frame.patch) lets the counter stop at 18, so that long frames commit, and the logic bench must fail on it.
+
+`make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it.
+
+| Figure | Value | Corner |
+|---|---|---|
+| logic.failures | FIGURE_FAILURES | |
+| logic.unknown_outputs | FIGURE_UNKNOWN | |
+| flow.violations | FIGURE_VIOLATIONS | |
+| flow.setup_slack_ns | FIGURE_SETUP | FIGURE_SETUP_WHERE |
+| flow.hold_slack_ns | FIGURE_HOLD | FIGURE_HOLD_WHERE |
+| hold slack of the commit path through the counter's clear | FIGURE_COMMIT | fast |
+
+FIGURE_RUN
