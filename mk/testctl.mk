@@ -15,14 +15,19 @@ build/syn/$(TESTCTL_LIBERTY):
 	ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$(TESTCTL_LIBERTY) $@
 
 # synthesis
+# One Yosys run writes both netlists: Verilog for the gate-level testbench and
+# JSON for the SPICE converter.
 build/syn/testctl.v: rtl/testctl.sv syn/testctl.ys build/syn/$(TESTCTL_LIBERTY)
-	@rm -f $@
+	@rm -f $@ build/syn/testctl.json
 	yosys -q -l build/syn/testctl.log -s syn/testctl.ys || \
-	  { tail -n 20 build/syn/testctl.log; rm -f $@; exit 1; }
-	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
+	  { tail -n 20 build/syn/testctl.log; rm -f $@ build/syn/testctl.json; exit 1; }
+	@test -s $@ && test -s build/syn/testctl.json || { echo "yosys wrote no $@ or no JSON netlist"; exit 1; }
+
+build/syn/testctl.json: build/syn/testctl.v
+	@test -s $@ || { echo "no $@, remove build/syn/testctl.v and make again"; exit 1; }
 
 # SPICE by pin name
-build/spice/testctl.spice: build/syn/testctl.v scripts/cells2spice.py $(TESTCTL_CELLS)
+build/spice/testctl.spice: build/syn/testctl.json scripts/cells2spice.py $(TESTCTL_CELLS)
 	@mkdir -p build/spice
 	@rm -f $@
 	$(PYTHON) scripts/cells2spice.py $< --top testctl --cells $(TESTCTL_CELLS) -o $@

@@ -6,6 +6,7 @@ out=${SIGNOFF_DIR:-build/logic}
 netlist=${SIGNOFF_NETLIST:-}
 cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd
 gates=build/syn/testctl.v
+json=build/syn/testctl.json
 mkdir -p "$out"
 
 fail() {
@@ -16,13 +17,14 @@ fail() {
 for tool in iverilog vvp python3; do
     command -v $tool >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
-test -s "$gates" || fail "no $gates, run make netlists"
+test -s "$gates" && test -s "$json" || fail "no $gates or $json, run make netlists"
 test -n "$netlist" && test -s "$netlist" || fail "no SPICE netlist in SIGNOFF_NETLIST"
 
 # same cells as the transistor benches
 # The testctl that the analog benches simulate must be the conversion of the
-# netlist simulated here, so we convert it again and compare the two.
-python3 scripts/cells2spice.py "$gates" --top testctl --cells "$cells/spice/sky130_fd_sc_hd.spice" \
+# netlist simulated here, so we convert the JSON written with it again and
+# compare the two.
+python3 scripts/cells2spice.py "$json" --top testctl --cells "$cells/spice/sky130_fd_sc_hd.spice" \
     -o "$out/testctl.spice" >"$out/cells2spice.log" 2>&1 || fail "cells2spice, see $out/cells2spice.log"
 subckt() {
     awk 'tolower($1) == ".subckt" && tolower($2) == "testctl" {keep = 1}
