@@ -21,4 +21,6 @@ export SETUP_SLACK_MARGIN = 0.1
 # floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+
+# clock tree
 export PRE_CTS_TCL = $(FLOW_DESIGN_DIR)cts_setup.tcl

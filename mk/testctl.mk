@@ -38,5 +38,5 @@ logic: build/spice/testctl.spice
 	SIGNOFF_DIR=build/logic SIGNOFF_NETLIST=build/spice/testctl.spice sh scripts/logic_bench.sh
 
 # stock OpenROAD flow at the slow and fast corners, in build/flow
-flow: deps
-	sh flow/run.sh
+flow: deps build/spice/testctl.spice
+	SIGNOFF_NETLIST=build/spice/testctl.spice sh flow/run.sh
