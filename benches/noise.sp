@@ -43,6 +43,13 @@ ac lin 1 10k 10k
 let gain = abs((v(out) - v(vref))/(v(inp) - v(vref)))
 let en = 1e9*$output_density/gain
 echo "gain_pins = $&gain"
-echo "en_10k_nv = $&en"
+
+* A gain far from 8 means the wrong tap (test mode left set, say), so the
+* figure is withheld and the row fails as unmeasured.
+if abs(gain - 8) > 0.16
+  echo "gain at the pins is not 8 within 2 %, no noise figure"
+else
+  echo "en_10k_nv = $&en"
+end
 .endc
 .end

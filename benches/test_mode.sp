@@ -15,19 +15,20 @@ VG0 G0S 0 pwl(0 0 10u {vdd})
 RG1 G1S G1 100
 RG0 G0S G0 100
 
-* input: 50 mV above VREF while the invalid frames arrive, then a sweep from
-* 0.1 V to VDD-0.1 V on the VSTEER route and back down on the VTAIL route
-VIN INS 0 pwl(0 {vdd/2+0.05} 55u {vdd/2+0.05} 60u 0.1 260u {vdd-0.1} 280u {vdd-0.1}
-+ 480u 0.1 485u {vdd/2+0.05})
+* input: 50 mV above VREF while a wrong key (30 us) and a 19-bit frame (34 us)
+* arrive, then a sweep from 0.1 V to VDD-0.1 V on the VSTEER route (from
+* 40 us) and back down on the VTAIL route (from 155 us), until test mode is
+* left at 275 us
+VIN INS 0 pwl(0 {vdd/2+0.05} 45u {vdd/2+0.05} 50u 0.1 150u {vdd-0.1} 165u {vdd-0.1}
++ 265u 0.1 270u {vdd/2+0.05})
 RINP INS INP 1k
 
 * serial frames: written by scripts/serial_frames.py, do not edit by hand
 VCSN CSNS 0 pwl(
 + 0n {vdd} 30000n {vdd} 30002n 0 31850n 0 31852n {vdd} 34000n {vdd}
-+ 34002n 0 35750n 0 35752n {vdd} 38000n {vdd} 38002n 0 39950n 0
-+ 39952n {vdd} 42000n {vdd} 42002n 0 43850n 0 43852n {vdd} 50000n {vdd}
-+ 50002n 0 51850n 0 51852n {vdd} 270000n {vdd} 270002n 0 271850n 0
-+ 271852n {vdd} 490000n {vdd} 490002n 0 491850n 0 491852n {vdd}
++ 34002n 0 35950n 0 35952n {vdd} 40000n {vdd} 40002n 0 41850n 0
++ 41852n {vdd} 155000n {vdd} 155002n 0 156850n 0 156852n {vdd} 275000n {vdd}
++ 275002n 0 276850n 0 276852n {vdd}
 + )
 RCSN CSNS CSN 100
 VSCK SCKS 0 pwl(
@@ -54,68 +55,44 @@ VSCK SCKS 0 pwl(
 + 35202n 0 35250n 0 35252n {vdd} 35300n {vdd} 35302n 0 35350n 0
 + 35352n {vdd} 35400n {vdd} 35402n 0 35450n 0 35452n {vdd} 35500n {vdd}
 + 35502n 0 35550n 0 35552n {vdd} 35600n {vdd} 35602n 0 35650n 0
-+ 35652n {vdd} 35700n {vdd} 35702n 0 38050n 0 38052n {vdd} 38100n {vdd}
-+ 38102n 0 38150n 0 38152n {vdd} 38200n {vdd} 38202n 0 38250n 0
-+ 38252n {vdd} 38300n {vdd} 38302n 0 38350n 0 38352n {vdd} 38400n {vdd}
-+ 38402n 0 38450n 0 38452n {vdd} 38500n {vdd} 38502n 0 38550n 0
-+ 38552n {vdd} 38600n {vdd} 38602n 0 38650n 0 38652n {vdd} 38700n {vdd}
-+ 38702n 0 38750n 0 38752n {vdd} 38800n {vdd} 38802n 0 38850n 0
-+ 38852n {vdd} 38900n {vdd} 38902n 0 38950n 0 38952n {vdd} 39000n {vdd}
-+ 39002n 0 39050n 0 39052n {vdd} 39100n {vdd} 39102n 0 39150n 0
-+ 39152n {vdd} 39200n {vdd} 39202n 0 39250n 0 39252n {vdd} 39300n {vdd}
-+ 39302n 0 39350n 0 39352n {vdd} 39400n {vdd} 39402n 0 39450n 0
-+ 39452n {vdd} 39500n {vdd} 39502n 0 39550n 0 39552n {vdd} 39600n {vdd}
-+ 39602n 0 39650n 0 39652n {vdd} 39700n {vdd} 39702n 0 39750n 0
-+ 39752n {vdd} 39800n {vdd} 39802n 0 39850n 0 39852n {vdd} 39900n {vdd}
-+ 39902n 0 42050n 0 42052n {vdd} 42100n {vdd} 42102n 0 42150n 0
-+ 42152n {vdd} 42200n {vdd} 42202n 0 42250n 0 42252n {vdd} 42300n {vdd}
-+ 42302n 0 42350n 0 42352n {vdd} 42400n {vdd} 42402n 0 42450n 0
-+ 42452n {vdd} 42500n {vdd} 42502n 0 42550n 0 42552n {vdd} 42600n {vdd}
-+ 42602n 0 42650n 0 42652n {vdd} 42700n {vdd} 42702n 0 42750n 0
-+ 42752n {vdd} 42800n {vdd} 42802n 0 42850n 0 42852n {vdd} 42900n {vdd}
-+ 42902n 0 42950n 0 42952n {vdd} 43000n {vdd} 43002n 0 43050n 0
-+ 43052n {vdd} 43100n {vdd} 43102n 0 43150n 0 43152n {vdd} 43200n {vdd}
-+ 43202n 0 43250n 0 43252n {vdd} 43300n {vdd} 43302n 0 43350n 0
-+ 43352n {vdd} 43400n {vdd} 43402n 0 43450n 0 43452n {vdd} 43500n {vdd}
-+ 43502n 0 43550n 0 43552n {vdd} 43600n {vdd} 43602n 0 43650n 0
-+ 43652n {vdd} 43700n {vdd} 43702n 0 43750n 0 43752n {vdd} 43800n {vdd}
-+ 43802n 0 50050n 0 50052n {vdd} 50100n {vdd} 50102n 0 50150n 0
-+ 50152n {vdd} 50200n {vdd} 50202n 0 50250n 0 50252n {vdd} 50300n {vdd}
-+ 50302n 0 50350n 0 50352n {vdd} 50400n {vdd} 50402n 0 50450n 0
-+ 50452n {vdd} 50500n {vdd} 50502n 0 50550n 0 50552n {vdd} 50600n {vdd}
-+ 50602n 0 50650n 0 50652n {vdd} 50700n {vdd} 50702n 0 50750n 0
-+ 50752n {vdd} 50800n {vdd} 50802n 0 50850n 0 50852n {vdd} 50900n {vdd}
-+ 50902n 0 50950n 0 50952n {vdd} 51000n {vdd} 51002n 0 51050n 0
-+ 51052n {vdd} 51100n {vdd} 51102n 0 51150n 0 51152n {vdd} 51200n {vdd}
-+ 51202n 0 51250n 0 51252n {vdd} 51300n {vdd} 51302n 0 51350n 0
-+ 51352n {vdd} 51400n {vdd} 51402n 0 51450n 0 51452n {vdd} 51500n {vdd}
-+ 51502n 0 51550n 0 51552n {vdd} 51600n {vdd} 51602n 0 51650n 0
-+ 51652n {vdd} 51700n {vdd} 51702n 0 51750n 0 51752n {vdd} 51800n {vdd}
-+ 51802n 0 270050n 0 270052n {vdd} 270100n {vdd} 270102n 0 270150n 0
-+ 270152n {vdd} 270200n {vdd} 270202n 0 270250n 0 270252n {vdd} 270300n {vdd}
-+ 270302n 0 270350n 0 270352n {vdd} 270400n {vdd} 270402n 0 270450n 0
-+ 270452n {vdd} 270500n {vdd} 270502n 0 270550n 0 270552n {vdd} 270600n {vdd}
-+ 270602n 0 270650n 0 270652n {vdd} 270700n {vdd} 270702n 0 270750n 0
-+ 270752n {vdd} 270800n {vdd} 270802n 0 270850n 0 270852n {vdd} 270900n {vdd}
-+ 270902n 0 270950n 0 270952n {vdd} 271000n {vdd} 271002n 0 271050n 0
-+ 271052n {vdd} 271100n {vdd} 271102n 0 271150n 0 271152n {vdd} 271200n {vdd}
-+ 271202n 0 271250n 0 271252n {vdd} 271300n {vdd} 271302n 0 271350n 0
-+ 271352n {vdd} 271400n {vdd} 271402n 0 271450n 0 271452n {vdd} 271500n {vdd}
-+ 271502n 0 271550n 0 271552n {vdd} 271600n {vdd} 271602n 0 271650n 0
-+ 271652n {vdd} 271700n {vdd} 271702n 0 271750n 0 271752n {vdd} 271800n {vdd}
-+ 271802n 0 490050n 0 490052n {vdd} 490100n {vdd} 490102n 0 490150n 0
-+ 490152n {vdd} 490200n {vdd} 490202n 0 490250n 0 490252n {vdd} 490300n {vdd}
-+ 490302n 0 490350n 0 490352n {vdd} 490400n {vdd} 490402n 0 490450n 0
-+ 490452n {vdd} 490500n {vdd} 490502n 0 490550n 0 490552n {vdd} 490600n {vdd}
-+ 490602n 0 490650n 0 490652n {vdd} 490700n {vdd} 490702n 0 490750n 0
-+ 490752n {vdd} 490800n {vdd} 490802n 0 490850n 0 490852n {vdd} 490900n {vdd}
-+ 490902n 0 490950n 0 490952n {vdd} 491000n {vdd} 491002n 0 491050n 0
-+ 491052n {vdd} 491100n {vdd} 491102n 0 491150n 0 491152n {vdd} 491200n {vdd}
-+ 491202n 0 491250n 0 491252n {vdd} 491300n {vdd} 491302n 0 491350n 0
-+ 491352n {vdd} 491400n {vdd} 491402n 0 491450n 0 491452n {vdd} 491500n {vdd}
-+ 491502n 0 491550n 0 491552n {vdd} 491600n {vdd} 491602n 0 491650n 0
-+ 491652n {vdd} 491700n {vdd} 491702n 0 491750n 0 491752n {vdd} 491800n {vdd}
-+ 491802n 0
++ 35652n {vdd} 35700n {vdd} 35702n 0 35750n 0 35752n {vdd} 35800n {vdd}
++ 35802n 0 35850n 0 35852n {vdd} 35900n {vdd} 35902n 0 40050n 0
++ 40052n {vdd} 40100n {vdd} 40102n 0 40150n 0 40152n {vdd} 40200n {vdd}
++ 40202n 0 40250n 0 40252n {vdd} 40300n {vdd} 40302n 0 40350n 0
++ 40352n {vdd} 40400n {vdd} 40402n 0 40450n 0 40452n {vdd} 40500n {vdd}
++ 40502n 0 40550n 0 40552n {vdd} 40600n {vdd} 40602n 0 40650n 0
++ 40652n {vdd} 40700n {vdd} 40702n 0 40750n 0 40752n {vdd} 40800n {vdd}
++ 40802n 0 40850n 0 40852n {vdd} 40900n {vdd} 40902n 0 40950n 0
++ 40952n {vdd} 41000n {vdd} 41002n 0 41050n 0 41052n {vdd} 41100n {vdd}
++ 41102n 0 41150n 0 41152n {vdd} 41200n {vdd} 41202n 0 41250n 0
++ 41252n {vdd} 41300n {vdd} 41302n 0 41350n 0 41352n {vdd} 41400n {vdd}
++ 41402n 0 41450n 0 41452n {vdd} 41500n {vdd} 41502n 0 41550n 0
++ 41552n {vdd} 41600n {vdd} 41602n 0 41650n 0 41652n {vdd} 41700n {vdd}
++ 41702n 0 41750n 0 41752n {vdd} 41800n {vdd} 41802n 0 155050n 0
++ 155052n {vdd} 155100n {vdd} 155102n 0 155150n 0 155152n {vdd} 155200n {vdd}
++ 155202n 0 155250n 0 155252n {vdd} 155300n {vdd} 155302n 0 155350n 0
++ 155352n {vdd} 155400n {vdd} 155402n 0 155450n 0 155452n {vdd} 155500n {vdd}
++ 155502n 0 155550n 0 155552n {vdd} 155600n {vdd} 155602n 0 155650n 0
++ 155652n {vdd} 155700n {vdd} 155702n 0 155750n 0 155752n {vdd} 155800n {vdd}
++ 155802n 0 155850n 0 155852n {vdd} 155900n {vdd} 155902n 0 155950n 0
++ 155952n {vdd} 156000n {vdd} 156002n 0 156050n 0 156052n {vdd} 156100n {vdd}
++ 156102n 0 156150n 0 156152n {vdd} 156200n {vdd} 156202n 0 156250n 0
++ 156252n {vdd} 156300n {vdd} 156302n 0 156350n 0 156352n {vdd} 156400n {vdd}
++ 156402n 0 156450n 0 156452n {vdd} 156500n {vdd} 156502n 0 156550n 0
++ 156552n {vdd} 156600n {vdd} 156602n 0 156650n 0 156652n {vdd} 156700n {vdd}
++ 156702n 0 156750n 0 156752n {vdd} 156800n {vdd} 156802n 0 275050n 0
++ 275052n {vdd} 275100n {vdd} 275102n 0 275150n 0 275152n {vdd} 275200n {vdd}
++ 275202n 0 275250n 0 275252n {vdd} 275300n {vdd} 275302n 0 275350n 0
++ 275352n {vdd} 275400n {vdd} 275402n 0 275450n 0 275452n {vdd} 275500n {vdd}
++ 275502n 0 275550n 0 275552n {vdd} 275600n {vdd} 275602n 0 275650n 0
++ 275652n {vdd} 275700n {vdd} 275702n 0 275750n 0 275752n {vdd} 275800n {vdd}
++ 275802n 0 275850n 0 275852n {vdd} 275900n {vdd} 275902n 0 275950n 0
++ 275952n {vdd} 276000n {vdd} 276002n 0 276050n 0 276052n {vdd} 276100n {vdd}
++ 276102n 0 276150n 0 276152n {vdd} 276200n {vdd} 276202n 0 276250n 0
++ 276252n {vdd} 276300n {vdd} 276302n 0 276350n 0 276352n {vdd} 276400n {vdd}
++ 276402n 0 276450n 0 276452n {vdd} 276500n {vdd} 276502n 0 276550n 0
++ 276552n {vdd} 276600n {vdd} 276602n 0 276650n 0 276652n {vdd} 276700n {vdd}
++ 276702n 0 276750n 0 276752n {vdd} 276800n {vdd} 276802n 0
 + )
 RSCK SCKS SCK 100
 VSDI SDIS 0 pwl(
@@ -127,26 +104,19 @@ VSDI SDIS 0 pwl(
 + 34007n {vdd} 34105n {vdd} 34107n 0 34205n 0 34207n {vdd} 34305n {vdd}
 + 34307n 0 34605n 0 34607n {vdd} 34805n {vdd} 34807n 0 34905n 0
 + 34907n {vdd} 35005n {vdd} 35007n 0 35105n 0 35107n {vdd} 35405n {vdd}
-+ 35407n 0 38005n 0 38007n {vdd} 38105n {vdd} 38107n 0 38205n 0
-+ 38207n {vdd} 38305n {vdd} 38307n 0 38605n 0 38607n {vdd} 38805n {vdd}
-+ 38807n 0 38905n 0 38907n {vdd} 39005n {vdd} 39007n 0 39105n 0
-+ 39107n {vdd} 39405n {vdd} 39407n 0 39705n 0 39707n {vdd} 39805n {vdd}
-+ 39807n 0 42005n 0 42007n {vdd} 42105n {vdd} 42107n 0 42205n 0
-+ 42207n {vdd} 42305n {vdd} 42307n 0 42605n 0 42607n {vdd} 42805n {vdd}
-+ 42807n 0 42905n 0 42907n {vdd} 43005n {vdd} 43007n 0 43105n 0
-+ 43107n {vdd} 43405n {vdd} 43407n 0 43605n 0 43607n {vdd} 43850n {vdd}
-+ 43852n 0 50005n 0 50007n {vdd} 50105n {vdd} 50107n 0 50205n 0
-+ 50207n {vdd} 50305n {vdd} 50307n 0 50605n 0 50607n {vdd} 50805n {vdd}
-+ 50807n 0 50905n 0 50907n {vdd} 51005n {vdd} 51007n 0 51105n 0
-+ 51107n {vdd} 51405n {vdd} 51407n 0 51705n 0 51707n {vdd} 51850n {vdd}
-+ 51852n 0 270005n 0 270007n {vdd} 270105n {vdd} 270107n 0 270205n 0
-+ 270207n {vdd} 270305n {vdd} 270307n 0 270605n 0 270607n {vdd} 270805n {vdd}
-+ 270807n 0 270905n 0 270907n {vdd} 271005n {vdd} 271007n 0 271105n 0
-+ 271107n {vdd} 271405n {vdd} 271407n 0 271605n 0 271607n {vdd} 271705n {vdd}
-+ 271707n 0 490005n 0 490007n {vdd} 490105n {vdd} 490107n 0 490205n 0
-+ 490207n {vdd} 490305n {vdd} 490307n 0 490605n 0 490607n {vdd} 490805n {vdd}
-+ 490807n 0 490905n 0 490907n {vdd} 491005n {vdd} 491007n 0 491105n 0
-+ 491107n {vdd} 491405n {vdd} 491407n 0
++ 35407n 0 35705n 0 35707n {vdd} 35805n {vdd} 35807n 0 40005n 0
++ 40007n {vdd} 40105n {vdd} 40107n 0 40205n 0 40207n {vdd} 40305n {vdd}
++ 40307n 0 40605n 0 40607n {vdd} 40805n {vdd} 40807n 0 40905n 0
++ 40907n {vdd} 41005n {vdd} 41007n 0 41105n 0 41107n {vdd} 41405n {vdd}
++ 41407n 0 41705n 0 41707n {vdd} 41850n {vdd} 41852n 0 155005n 0
++ 155007n {vdd} 155105n {vdd} 155107n 0 155205n 0 155207n {vdd} 155305n {vdd}
++ 155307n 0 155605n 0 155607n {vdd} 155805n {vdd} 155807n 0 155905n 0
++ 155907n {vdd} 156005n {vdd} 156007n 0 156105n 0 156107n {vdd} 156405n {vdd}
++ 156407n 0 156605n 0 156607n {vdd} 156705n {vdd} 156707n 0 275005n 0
++ 275007n {vdd} 275105n {vdd} 275107n 0 275205n 0 275207n {vdd} 275305n {vdd}
++ 275307n 0 275605n 0 275607n {vdd} 275805n {vdd} 275807n 0 275905n 0
++ 275907n {vdd} 276005n {vdd} 276007n 0 276105n 0 276107n {vdd} 276405n {vdd}
++ 276407n 0
 + )
 RSDI SDIS SDI 100
 * end of serial frames
@@ -159,11 +129,11 @@ CTEST ATEST 0 100p
 .control
 set num_threads=1
 save v(out) v(inp) v(vref) v(atest) v(xdut.vsteer) v(xdut.vtail)
-tran 20n 510u 0 50n
+tran 20n 295u 0 50n
 
-* invalid frames from 30 us to 44 us, at gain 8
+* invalid frames, at gain 8
 meas tran out_before avg v(out) from=27u to=29.9u
-meas tran out_invalid avg v(out) from=47u to=49.9u
+meas tran out_invalid avg v(out) from=37u to=39.9u
 meas tran ref_before avg v(vref) from=27u to=29.9u
 meas tran in_before avg v(inp) from=27u to=29.9u
 let untouched = 1e3*abs(out_invalid - out_before)
@@ -171,28 +141,32 @@ let gain_before = (out_before - ref_before)/(in_before - ref_before)
 
 * test mode: gain 1 over both sweeps
 let follow = abs(v(out) - v(inp))
-meas tran follow_steer max follow from=62u to=258u
-meas tran follow_tail max follow from=282u to=478u
+meas tran follow_steer max follow from=52u to=148u
+meas tran follow_tail max follow from=167u to=263u
 let follow_worst = 1e3*max(follow_steer, follow_tail)
 
 * ATEST against the routed node
 let steer_gap = abs(v(atest) - v(xdut.vsteer))
 let tail_gap = abs(v(atest) - v(xdut.vtail))
-meas tran trace_steer max steer_gap from=62u to=258u
-meas tran trace_tail max tail_gap from=282u to=478u
+meas tran trace_steer max steer_gap from=52u to=148u
+meas tran trace_tail max tail_gap from=167u to=263u
 let trace_worst = 1e3*max(trace_steer, trace_tail)
 
 * steering transition seen on ATEST
-meas tran steer_high max v(atest) from=62u to=258u
-meas tran steer_low min v(atest) from=62u to=258u
-meas tran tail_high max v(atest) from=282u to=478u
-meas tran tail_low min v(atest) from=282u to=478u
+meas tran steer_high max v(atest) from=52u to=148u
+meas tran steer_low min v(atest) from=52u to=148u
+meas tran tail_high max v(atest) from=167u to=263u
+meas tran tail_low min v(atest) from=167u to=263u
 let steer_swing = 1e3*(steer_high - steer_low)
 let tail_swing = 1e3*(tail_high - tail_low)
+let swing_least = min(steer_swing, tail_swing)
 
-* test mode left at 490 us: gain 8 again
-meas tran out_after avg v(out) from=505u to=509.9u
+* test mode left at 275 us: gain 8 again
+meas tran out_after avg v(out) from=290u to=294.9u
 let exit_shift = 1e3*abs(out_after - out_before)
+
+* trace for the datasheet
+wrdata test_mode.dat v(inp) v(atest) v(out)
 
 echo "gain before the frames: $&gain_before"
 echo "untouched_out_mv = $&untouched"
@@ -200,6 +174,7 @@ echo "follow_err_mv = $&follow_worst"
 echo "trace_err_mv = $&trace_worst"
 echo "steer_swing_mv = $&steer_swing"
 echo "tail_swing_mv = $&tail_swing"
+echo "swing_least_mv = $&swing_least"
 echo "exit_shift_mv = $&exit_shift"
 .endc
 .end

@@ -28,6 +28,3 @@ set_load 0.3 [get_ports {TSEL[*]}]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# OpenSTA leaves reset-to-Q arcs out by default. CSN rising clears the bit
-# counter while the commit register samples it, so we time that arc for hold.
-set sta_preset_clear_arcs_enabled 1

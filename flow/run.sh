@@ -51,6 +51,5 @@ FLOW_RESULTS=$work/results/sky130hd/testctl/base FLOW_SDC=flow/constraint.sdc \
     openroad -no_init -threads 2 -exit flow/corners.tcl >"$work/corners.log" 2>&1 ||
     fail "corner STA stopped, see $work/corners.log"
 
-grep '^commit path' "$work/corners.log"
 python3 -m amprail.flow "$work/logs/sky130hd/testctl/base" "$work/corners.log" ||
     fail "no figures from $work"

@@ -23,15 +23,18 @@ module testctl (
   localparam logic [1:0] ROUTE_RESERVED = 2'b11;
 
   logic [17:0] frame;
+  logic [17:0] frame_next;
   logic [4:0] count;
   logic [1:0] route;
   logic count_clear_n;
-  logic frame_valid;
+  logic frame_ok;
 
   // frame shift register
+  assign frame_next = {frame[16:0], SDI};
+
   always_ff @(posedge SCK or negedge RSTN) begin
     if (!RSTN) frame <= '0;
-    else frame <= {frame[16:0], SDI};
+    else frame <= frame_next;
   end
 
   // bit counter, saturating one past a full frame
@@ -43,15 +46,22 @@ module testctl (
     else if (count != FRAME_BITS + 5'd1) count <= count + 5'd1;
   end
 
-  // commit on CSN rising
-  // CSN rising also clears the counter, so the commit must take the count
-  // from before the clear. The clear reaches route through the reset-to-Q arc
-  // of the counter, and the flow times that path for hold.
-  assign frame_valid = count == FRAME_BITS && frame[17:2] == KEY && frame[1:0] != ROUTE_RESERVED;
+  // frame check on every SCK edge
+  // The check is registered on SCK rather than taken from the counter at CSN
+  // rising, because CSN rising also clears the counter and the commit would
+  // race that clear. A CSN pulse with no SCK edge commits the last frame
+  // again, which changes nothing, since every SCK edge recomputes the flag and
+  // RSTN clears it.
+  always_ff @(posedge SCK or negedge RSTN) begin
+    if (!RSTN) frame_ok <= 1'b0;
+    else frame_ok <= count == FRAME_BITS - 5'd1 && frame_next[17:2] == KEY
+                     && frame_next[1:0] != ROUTE_RESERVED;
+  end
 
+  // commit on CSN rising
   always_ff @(posedge CSN or negedge RSTN) begin
     if (!RSTN) route <= ROUTE_OFF;
-    else if (frame_valid) route <= frame[1:0];
+    else if (frame_ok) route <= frame[1:0];
   end
 
   assign TSEL = route;

@@ -14,12 +14,10 @@ END = "* end of serial frames"
 # start in us, key, route, number of bits sent
 FRAMES = [
     (30, KEY ^ 0x0001, 0b01, 18),
-    (34, KEY, 0b01, 17),
-    (38, KEY, 0b01, 19),
-    (42, KEY, 0b11, 18),
-    (50, KEY, 0b01, 18),
-    (270, KEY, 0b10, 18),
-    (490, KEY, 0b00, 18),
+    (34, KEY, 0b01, 19),
+    (40, KEY, 0b01, 18),
+    (155, KEY, 0b10, 18),
+    (275, KEY, 0b00, 18),
 ]
 
 

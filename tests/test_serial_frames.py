@@ -1,0 +1,50 @@
+"""Serial stimulus of the test-mode bench."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import serial_frames  # noqa: E402
+
+
+def test_frame_is_key_then_route_msb_first():
+    bits = serial_frames.frame_bits(0xA35C, 0b01, 18)
+    assert "".join(map(str, bits)) == "101000110101110001"
+
+
+def test_short_and_long_frames():
+    assert serial_frames.frame_bits(0xA35C, 0b10, 17) == serial_frames.frame_bits(0xA35C, 0b10, 18)[:17]
+    long = serial_frames.frame_bits(0xA35C, 0b10, 19)
+    assert long[:18] == serial_frames.frame_bits(0xA35C, 0b10, 18) and long[18] == 0
+
+
+def points(lines, name):
+    start = lines.index(f"V{name} {name}S 0 pwl(")
+    end = lines.index("+ )", start)
+    words = " ".join(line[2:] for line in lines[start + 1:end]).split()
+    return [(float(time[:-1]), level) for time, level in zip(words[0::2], words[1::2])]
+
+
+def test_edges_in_order():
+    lines = serial_frames.stimulus([(1, 0xA35C, 0b01, 18)])
+    for name in ("CSN", "SCK", "SDI"):
+        times = [time for time, _ in points(lines, name)]
+        assert times == sorted(times)
+    rising = [time for (time, level), (_, before) in zip(points(lines, "SCK")[1:], points(lines, "SCK"))
+              if level == "{vdd}" and before == "0"]
+    assert len(rising) == 18
+    csn = points(lines, "CSN")
+    assert csn[2] == (1002.0, "0") and rising[0] > 1002 and rising[-1] < csn[-2][0]
+
+
+def test_deck_is_current():
+    deck = (ROOT / "benches/test_mode.sp").read_text()
+    assert serial_frames.rewrite(deck) == deck
+
+
+def test_deck_without_markers_fails():
+    with pytest.raises(SystemExit):
+        serial_frames.rewrite("* deck\n.end\n")

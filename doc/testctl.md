@@ -58,7 +58,7 @@ SCK may run at up to 20 MHz. These are the rules that the flow's constraints (fl
 
 SCK edges while CSN is high are not counted.
 
-CSN rising both commits the frame and clears the counter, so the commit register must take the count from before the clear. This is a hold path from CSN through the counter's reset-to-Q arc into the commit register. OpenSTA leaves reset-to-Q arcs out by default, so the constraints set sta_preset_clear_arcs_enabled, and the flow repairs and reports that path with the others. We also keep clock tree synthesis off the counter's clear net (flow/cts_setup.tcl), because it would otherwise take the net for a branch of the CSN tree and pad the real tree to match it.
+CSN rising also clears the counter, so the commit cannot take the count at that edge without racing the clear. A first version did, and in the whole-circuit test-mode bench at tt the clear won and no frame was committed, although static timing gave the path 0.49 ns of hold slack. The frame is therefore checked on every SCK edge into a flag (frame_ok), set only by the 18th edge of a frame with the key and a route other than 11, and CSN rising commits the route when the flag is set. The flag changes only on SCK edges, which the rules above keep 25 ns or more from CSN rising. A CSN pulse with no SCK edge commits the last frame again and so changes nothing. We keep clock tree synthesis off the counter's clear net (flow/cts_setup.tcl), because it would otherwise take the net for a branch of the CSN tree and pad the real tree to match it.
 
 ## Reset
 
@@ -66,7 +66,7 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 
 ## Verification
 
-`make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every gain code, RSTN in test mode, and 400 random frames from a fixed seed. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/counter_stops_at_frame.patch) lets the counter stop at 18, so that long frames commit, and the logic bench must fail on it.
+`make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every gain code, RSTN in test mode, and 400 random frames from a fixed seed. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/frame_check_off_by_one.patch) sets the frame flag on the 19th bit in place of the 18th, so that 18-bit frames never commit and 19-bit ones do, and the logic bench must fail on it.
 
 `make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it.
 
