@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -79,6 +80,28 @@ def linear_range(x, y, gain, centre, limit=0.01, width=0.025):
     while high < grid.size - 1 and good[high + 1]:
         high += 1
     return float(grid[low]), float(grid[high] + width)
+
+
+GM_LINE = re.compile(r"^atest (\d+) cm (\S+): gm (\S+) S$")
+
+
+def read_gm_log(text, atest=0):
+    """Common mode and gm of each level that benches/gm.sp printed with ATEST at one side."""
+    points = []
+    for line in text.splitlines():
+        match = GM_LINE.match(line.strip())
+        if not match or int(match.group(1)) != atest:
+            continue
+        try:
+            points.append((float(match.group(2)), float(match.group(3))))
+        except ValueError:
+            raise MeasurementError(f"not a number in {line.strip()!r}") from None
+    if len(points) < 3:
+        raise MeasurementError(f"{len(points)} gm levels with ATEST side {atest}, need three or more")
+    cm, gm = (np.array(column) for column in zip(*points))
+    if np.any(np.diff(cm) <= 0) or np.any(gm <= 0):
+        raise MeasurementError("gm levels must rise in common mode and be positive")
+    return cm, gm
 
 
 def _vdd():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from amprail import MeasurementError
-from amprail.levels import cmrr, linear_range, main, staircase
+from amprail.levels import cmrr, linear_range, main, read_gm_log, staircase
 from wrdata import write_wrdata
 
 
@@ -81,3 +81,20 @@ def test_garbled_file_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         main(["cmrr", str(path), "--start", "0", "--period", "10e-6", "--vdd", "1.8"])
     assert stop.value.code == 1
+
+
+def test_gm_log():
+    text = "\n".join(["noise", "atest 0 cm 0.1: gm 0.000101 S", "atest 0 cm 0.15: gm 0.000102 S",
+                      "atest 1 cm 0.1: gm 0.0002 S", "atest 0 cm 0.2: gm 9.9e-05 S"])
+    cm, gm = read_gm_log(text)
+    assert list(cm) == [0.1, 0.15, 0.2]
+    assert list(gm) == [101e-6, 102e-6, 99e-6]
+    with pytest.raises(MeasurementError):
+        read_gm_log(text, atest=1)
+
+
+def test_gm_log_garbled():
+    with pytest.raises(MeasurementError):
+        read_gm_log("atest 0 cm 0.1: gm 1e-4 S\natest 0 cm 0.2: gm oops S\natest 0 cm 0.3: gm 1e-4 S")
+    with pytest.raises(MeasurementError):
+        read_gm_log("atest 0 cm 0.1: gm 1e-4 S")

@@ -108,6 +108,8 @@ The benches are plain ngspice decks in benches/, one for each row of the specifi
 
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
+`make characterize` runs the datasheet benches (benches/datasheet/ and the gm bench) at tt, ss_cold and ff_hot with the core extracted, from datasheet/characterize.toml, and writes datasheet/results.md. `make datasheet-plots` then draws the gm, closed-loop, noise, supply-rejection and step plots into doc/ from the same run. It needs matplotlib, which datasheet/requirements.txt lists apart from the packages CI installs. Neither target is part of CI.
+
 `make layout` draws the core in batch Magic into build/layout and writes its LVS schematic, build/spice/core_lvs.spice; `make layout-png` redraws doc/layout.png. doc/layout.md describes the floorplan and its matching.
 
 `make signoff` runs both sign-off configurations: signoff/amprailgain.toml, every row of the specification on the whole amplifier with its core extracted, then signoff/core.toml, the core alone with DRC, LVS, extraction and its gm row. `make results` then copies the first one's spec table into this file. `.ci/run` does all of it from a clean clone.
