@@ -28,6 +28,8 @@ These are the figures of the whole amplifier that no row of the specification gi
 | noise_density | benches/datasheet/noise_density.sp | gain 8 at VDD/2, 10 Hz to 1 MHz, referred to the input by the gain at the pins |
 
 CMRR is the span of common mode over the largest change of the offset (OUT - INP) across it, with VREF at the common mode so that no current flows in the load. PSRR is referred to the input, the closed-loop gain over the gain from VDD to OUT. The input range is the lowest and highest INP at gain 1, and the output swing the lowest and highest OUT at gain 8, between which the slope of OUT against INP over 25 mV of OUT stays within 1 % of the gain, the criterion of the function row. Settling is to 0.1 % of the step, and overload recovery is the time from the input's return until OUT stays within 1 % of the step back to its final value. Slew rate is read between 20 % and 80 % of the gain 1 step.
+
+The Netlist and Status columns are the sign-off command's wording, which reads "schematic" whenever any block of a deck comes from its schematic. The core is the extracted one in every run here.
 """
 
 
@@ -47,10 +49,14 @@ def per_corner(values_path):
 
 
 def run_logs(spec):
-    """Figures and failure lines printed by every run, by bench and corner."""
+    """Figures and failure lines printed by every run and its script, by bench and corner."""
     figures, failures = {}, []
-    for log in sorted(spec.glob("*/*/run.log")):
-        bench, corner = log.parent.parent.name, log.parent.name
+    logs = sorted(spec.glob("*/*/run.log")) + sorted(spec.glob("*/*/post.log"))
+    for log in logs:
+        bench, folder = log.parent.parent.name, log.parent.name
+        # a row's parameters follow the corner in the folder name (tt_levels_1_step_0.05)
+        corner = max((name for name in CORNERS if folder == name or folder.startswith(name + "_")),
+                     key=len, default=folder)
         for line in log.read_text(errors="replace").splitlines():
             line = line.strip()
             match = FIGURE.match(line)
