@@ -104,13 +104,13 @@ def closedloop_command(args):
         low, corner, peaking = bandwidth(f, pins_gain(vectors, path))
         lines.append(f"gain_{name} = {low:.5g}")
         lines.append(f"f3db_{name}_khz = {corner / 1e3:.5g}")
-        lines.append(f"peaking_{name}_db = {peaking:.4g}")
+        lines.append(f"peaking_{name}_db = {peaking:.3f}")
         peaks.append(peaking)
         corners.append(corner)
         labels.append(name)
     peak, peak_at = worst(peaks, labels, kind="max")
     narrowest, narrowest_at = worst(corners, labels, kind="min")
-    lines.append(f"peaking_max_db = {peak:.4g}")
+    lines.append(f"peaking_max_db = {peak:.3f}")
     lines.append(f"largest peaking at {peak_at}, narrowest bandwidth at {narrowest_at}")
     return lines
 

@@ -27,6 +27,9 @@ def _checked(t, y):
 def average(t, y, start, stop):
     """Time average of y over [start, stop], by the trapezoid rule."""
     t, y = _checked(t, y)
+    # a window that ends at the stop time may pass the last point by rounding
+    if t[-1] < stop <= t[-1] + 1e-9 * (t[-1] - t[0]):
+        stop = t[-1]
     if not t[0] <= start < stop <= t[-1]:
         raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the record "
                                f"({t[0]:.4g} to {t[-1]:.4g} s)")

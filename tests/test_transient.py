@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from amprail import MeasurementError
-from amprail.transient import main, settling, slew_rate
+from amprail.transient import average, main, settling, slew_rate
 from wrdata import write_wrdata
 
 TAU = 0.5e-6
@@ -82,3 +82,10 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         main([str(tmp_path / "none.dat"), "--edge", "a=0,1e-6", "--tolerance-pct", "0.1"])
     assert stop.value.code == 1
+
+
+def test_window_to_the_last_point():
+    # 30 + 19 x 12 us lands a rounding error past the last time point
+    t = np.linspace(0, 30e-6 + 19 * 12e-6, 1001)
+    t[-1] = 2.5799999999999997e-4
+    assert average(t, np.ones_like(t), 256e-6, 30e-6 + 19 * 12e-6) == pytest.approx(1.0)
