@@ -20,8 +20,8 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R2
      - A 19-bit frame whose first 18 bits hold a valid key sets test mode.
      - serious
-     - The counter saturates, clears while CSN is high, and a frame is committed on CSN rising only with exactly 18 bits. Not built yet, since the serial port is not part of the first cut.
-     - Logic bench with 17, 18 and 19 bits, a wrong key and random frames (pending: ``logic``).
+     - The counter saturates one past a frame and is held at zero while CSN is high. The frame is checked on every SCK edge into a flag set only by the 18th bit of a frame with the key, and CSN rising commits the route when the flag is set. Taking the count at CSN rising instead raced its own clear ("Test frame lost to the counter clear").
+     - Logic bench with frames of 17, 18, 19, 36 and 50 bits, wrong keys and 400 random frames, on the RTL and the synthesised netlist (row ``logic_bench``); the planted fault ``frame_check_off_by_one``; the test_mode rows, with a wrong key and a 19-bit frame on the transistors.
    * - R3
      - Gain gates of plain pfet_01v8 and a body-raised NMOS are open from about 0.88 to 1.2 V at ss_cold.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The kit flip-flops can wake in test mode if RSTN is high while VDD ramps.
      - minor
      - RSTN is held low during every ramp in the benches, and the README says it must be.
-     - function, supply and startup benches. The reset test comes with the test logic (pending: ``logic``).
+     - Every whole-circuit bench holds RSTN low during its ramp, or throughout when it starts from an operating point. The reset test (row ``logic_reset``) counts unknown outputs after RSTN falls from unknown flip-flops. The datasheet states the rule.
    * - R15
      - A probe that drives INN removes INN's capacitance from the return path.
      - minor
@@ -140,8 +140,8 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R26
      - RSTN drives nothing yet.
      - minor
-     - Not built yet: it comes with the serial key logic.
-     - pending: logic.
+     - RSTN clears the test mode, the frame flag, the counter and the shift register.
+     - Rows ``logic_reset`` and ``logic_bench`` (RSTN in test mode). A start-up case with RSTN released early is not built, because the state that the kit's flip-flops take at power-up in ngspice comes from the operating point, not from the silicon, so it would show nothing about a real part.
    * - R27
      - The gmloop bench overstates the loop's bandwidth, and the loop has too little gain (DC loop gain 3.85).
      - serious
