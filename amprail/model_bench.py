@@ -50,7 +50,7 @@ def hierarchy():
     return "\n".join(text) + "\n"
 
 
-def run_deck(folder, deck, files, timeout_note=""):
+def run_deck(folder, deck, files):
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in files.items():
         (folder / name).write_text(text)

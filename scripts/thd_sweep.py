@@ -66,7 +66,9 @@ def corners():
 
 
 def signoff_sim(bench, corner, out, log):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    # no mismatch samples: the sweep compares the nominal circuit
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(out)]
     with open(log, "w") as handle:
         subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     return " ".join(command)
@@ -181,7 +183,7 @@ def main(argv=None):
         lines.append("")
     lines += ["## Against the transistors", "",
               "The thd bench (gain 1, 10 kHz, 1.3 Vpp) at each corner, from "
-              f"`signoff sim {CONFIG} thd --corner CORNER`, against the model at the same point.", "",
+              f"`signoff sim {CONFIG} thd --corner CORNER --samples 0`, against the model at the same point.", "",
               "| Corner | Transistors | Model | Model less transistors |", "|---|---|---|---|"]
     for name, transistor in checks:
         match = [r for r in rows if r["corner"] == name and r["gain"] == 1 and r["frequency_hz"] == 10e3]

@@ -108,6 +108,8 @@ The benches are plain ngspice decks in benches/, one for each row of the specifi
 
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
+`make model` compiles the Verilog-A model, model/amprailgain.va, into build/model/amprailgain.osdi; `make test` and the model bench need it, since the sign-off builds nothing. The model bench fits the model at its corner from short transistor runs and compares the closed-loop bandwidth at gain 8 with the transistors (doc/model.md). `make thd-sweep` runs the THD sweeps over gain and frequency on the fitted model at the three corners and writes model/thd_sweep.md, and `make thd-plot` draws doc/thd_sweep.png (requirements-plot.txt). Neither is part of CI.
+
 `make layout` draws the core in batch Magic into build/layout and writes its LVS schematic, build/spice/core_lvs.spice; `make layout-png` redraws doc/layout.png. doc/layout.md describes the floorplan and its matching.
 
 `make signoff` runs both sign-off configurations: signoff/amprailgain.toml, every row of the specification on the whole amplifier with its core extracted, then signoff/core.toml, the core alone with DRC, LVS, extraction and its gm row. `make results` then copies the first one's spec table into this file. `.ci/run` does all of it from a clean clone.

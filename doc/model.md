@@ -1,0 +1,76 @@
+# Verilog-A model
+
+model/amprailgain.va is a two-stage macromodel of the whole amplifier with the top cell's twelve pins. Its parameters are fitted at one corner from short transistor benches, and it is used where transistor runs are too long for CI, such as the THD sweeps over gain and frequency. `make model` compiles it with OpenVAF into build/model/amprailgain.osdi, which every run of the model loads with `pre_osdi` and an absolute path.
+
+## Equations
+
+The input stage is a transconductance whose value follows the common mode vcm = (INP + INN)/2:
+
+    x  = (vcm - VDD/2) / (VDD/2 - cmedge), held within +-1.2
+    gm = gm0 (1 + gmc1 x + gmc2 x^2 + gmc3 x^3 + gmc4 x^4)
+    vd = INP - INN - vos - vosstep (share - 1/2) + en
+    share = 1 / (1 + exp(-(vcm - VDD/2 - vshare) / wshare))
+    i1 = itail tanh(gm vd / itail)
+
+where en is the input-referred noise (white density enwhite, flicker density enflicker at 1 Hz, in V/rtHz) and share is the N pair's part of the input stage. The first-stage current reaches node x through a lag tau1 (the folding nodes), and x has r1 and c1 to ground. The Miller capacitance cc in series with its nulling resistance rz joins x to OUT.
+
+The class-AB output splits the drive d = -gm2 V(x) into a source and a sink current that each carry iq at rest:
+
+    isrc = isource tanh((sqrt(d^2 + 4 iq^2) + d) / (2 isource))
+    isnk = isink   tanh((sqrt(d^2 + 4 iq^2) - d) / (2 isink))
+    I(VDD -> OUT) = isrc (1 - exp(-(VDD - OUT)/vsatp))
+    I(OUT -> VSS) = isnk (1 - exp(-(OUT - VSS)/vsatn)) + (OUT - VDD/2)/ro
+
+so each side is limited to its drive current and loses its gain within a few vsatp (or vsatn) of its rail, and OUT cannot pass the supply pins.
+
+The gain string is the resistance rstring from OUT to VREF. G1 and G0 are read against VDD/2 through tanh with a width of vlogic, so the tap ratio beta = 2^-(G0 + 2 G1) moves smoothly between 1, 1/2, 1/4 and 1/8. INN is driven from the tap voltage VREF + beta (OUT - VREF) through the tap's Thevenin resistance rstring beta (1 - beta) plus the gate resistance rgate, and INP and INN each carry cin.
+
+## Parameters
+
+The model bench (`signoff sim signoff/amprailgain.toml model --corner CORNER`) fits the parameters and prints each one with its source. It writes the fitted `.model` line to amprailgain_fit.model in its run folder. In the sign-off configuration the core (input_stage and gm_loop) is extracted from its layout and the other blocks come from their schematics.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| gm0, gmc1 to gmc4 | total input gm at VDD/2 and its shape over common mode | extracted core, benches/model/gm_cm.sp (the gm bench's method, 100 mV levels), fourth-order fit |
+| itail | first-stage current limit | model, gm0 times 2 n kT/q with n = 1.4 |
+| cc, rz | Miller capacitance and nulling resistance | schematic, the MIM capacitors from OUT in output_stage and their series res_high_po, simulated alone at the corner |
+| rstring, rgate | string resistance and gain-8 gate resistance | schematic, fb_string at the corner |
+| gm2, ro, iq, c1 | output pair gm, output resistance, quiescent current, gate capacitance | schematic, output_stage at the operating point of benches/model/openloop.sp |
+| r1 | first-stage resistance | extracted core, open-loop DC gain with OUT at VREF |
+| tau1 | lag of the folding nodes | extracted core, open-loop response from a thirtieth of its unity-gain frequency up to it |
+| vsatn, vsatp | output headroom of the sink and source side | extracted core, open-loop DC gain with OUT at VREF - 0.65 V and VREF + 0.65 V |
+| enwhite, enflicker | input-referred noise | extracted core, .noise of the whole amplifier at gain 8, 10 Hz to 100 kHz |
+| cin, vos, vosstep, vshare, wshare, isource, isink, vlogic, cmedge | | model defaults (cin 1 pF, offsets 0, drive limits 3 mA) |
+
+Where the transistors' open-loop gain at a full-scale peak is above the model's with no headroom loss at all, the fit returns the smallest headroom it tries (1 mV). It does so for vsatn at all three corners.
+
+## Comparison with the transistors
+
+The bench runs the whole amprailgain (extracted core, synthesised testctl) and the fitted model in the same deck, benches/model/closed_loop.sp, at gain 8 with the input through 1 kOhm, VREF through 100 Ohm and 10 kOhm and 10 pF on OUT. RSTN is held low through 100 Ohm for the whole run. testctl holds no state yet, so its gain decode is the same as after a supply ramp with RSTN low, and one operating point stands in for the ramp. The -3 dB bandwidth is read from an AC sweep at three output levels: OUT at VREF, and OUT at VREF - 0.65 V and VREF + 0.65 V, the peaks of the 1.3 Vpp full-scale sine that the THD row and the sweeps use (0.16 V from each rail at 1.62 V, 0.25 V at 1.8 V). model.bw_err_pct is the largest of the three differences, and model.bw_model_khz and model.bw_transistor_khz are the smallest bandwidth of each.
+
+| Corner | Transistors (kHz) | Model (kHz) | Error (%) | Worst level |
+|---|---|---|---|---|
+| tt | 402.7 | 395.5 | 1.78 | VREF + 0.65 V |
+| ss_cold | 276.0 | 272.7 | 1.20 | VREF + 0.65 V |
+| ff_hot | 567.7 | 565.8 | 1.90 | VREF + 0.65 V |
+
+These come from `signoff sim signoff/amprailgain.toml model --corner CORNER -j 1` at commit 7943286 on 2026-12-25. The whole bench takes about 75 s at one corner.
+
+The method was first tried on the model itself with hand-chosen parameters (tests/test_model_fit.py): with a single dominant pole, the bandwidth at gain 8 is gm0/(2 pi cc) times the share of OUT that reaches INN, 1/8 + 7/8 x 100/8100 because VREF moves through its 100 Ohm, which is 648.4 kHz for gm0 = 450 uS and cc = 15 pF. The bench's deck reads it within 1 % at all three levels.
+
+## Bandwidth row
+
+The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at least 224 kHz. A single pole there droops the gain by 0.1 % at 10 kHz, the top of the signal band, which is a tenth of the function row's 1 % gain error. The nominal circuit has 22 % margin at ss_cold (272.7 kHz), 77 % at tt and 153 % at ff_hot. The planted fault tests/faults/miller_doubled.patch draws both Miller capacitors at twice their area, and the model then reads 188.6 kHz at tt and 132.0 kHz at ss_cold.
+
+## THD sweeps
+
+`make thd-sweep` fits the model at tt, ss_cold and ff_hot and runs a 1.3 Vpp sine at OUT for gains 1, 2, 4 and 8 at 100 Hz, 1, 5, 10 and 20 kHz. It writes model/thd_sweep.md, with the command, commit and date and every failure, and model/thd_sweep.csv. It also runs the transistors' thd bench at each corner for the point that CI runs (gain 1, 10 kHz). `make thd-plot` draws doc/thd_sweep.png from the CSV and needs requirements-plot.txt.
+
+## What the model leaves out
+
+- Test mode and the serial port. CSN, SCK, SDI, RSTN, G1 and G0 are loaded by 1 TOhm only, and ATEST is open (1 TOhm to VSS).
+- Mismatch, except through the offset parameters vos and vosstep, which the fit leaves at 0.
+- The systematic offset between the N-only and P-only ends. At gain 1 this sets the transistors' THD, so the model reads lower THD there.
+- Temperature and supply, except through the corner at which it was fitted. A fit is valid at its own corner only.
+- Supply current of the bias and the input stage. Only the output pair's current flows from VDD.
+- The gain string's tap errors and the gate resistance at gains other than 8.
