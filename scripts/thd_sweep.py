@@ -131,6 +131,10 @@ def main(argv=None):
         print(f"FAIL no {OSDI.relative_to(ROOT)}, run make model")
         return 1
 
+    # the state of the sources, read before this script writes its own files
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = " (with uncommitted changes)" if git("status", "--porcelain") else ""
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     known = corners()
     rows, checks, failures = [], [], []
     for name in args.corners:
@@ -161,9 +165,6 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(rows)
 
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = " (with uncommitted changes)" if git("status", "--porcelain") else ""
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     command = "make thd-sweep"
     lines = ["# THD of the model over gain and frequency", "",
              f"Written by scripts/thd_sweep.py (`{command}`) at commit {commit}{dirty} on {date}.",
@@ -171,7 +172,7 @@ def main(argv=None):
              f"{FULL_SCALE} Vpp sine around VREF into 10 kOhm and 10 pF, THD over harmonics 2 to 10 of the",
              "last two of three periods, simulated with reltol 1e-5.", ""]
     for name in args.corners:
-        lines += [f"## {name}", "", "| Gain | " + " | ".join(f"{f:g} Hz" for f in FREQUENCIES) + " |",
+        lines += [f"## {name}", "", "| Gain | " + " | ".join(f"{f / 1e3:g} kHz" for f in FREQUENCIES) + " |",
                   "|---|" + "---|" * len(FREQUENCIES)]
         for gain in GAINS:
             cells = []
