@@ -1,4 +1,4 @@
-// Behavioural model of amprailgain, fitted at one corner by amprail/model_fit.py
+// Behavioural model of amprailgain, with parameters fitted at one corner by amprail/model_bench.py
 `include "constants.vams"
 `include "disciplines.vams"
 

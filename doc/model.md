@@ -54,7 +54,7 @@ The bench runs the whole amprailgain (extracted core, synthesised testctl) and t
 | ss_cold | 276.0 | 272.7 | 1.20 | VREF + 0.65 V |
 | ff_hot | 567.7 | 565.8 | 1.90 | VREF + 0.65 V |
 
-These come from `signoff sim signoff/amprailgain.toml model --corner CORNER -j 1` at commit 7943286 on 2026-12-25. The whole bench takes about 75 s at one corner.
+These come from `signoff sim signoff/amprailgain.toml model --corner CORNER -j 1` at commit 7943286 on 2026-12-25, and the runs that `make thd-sweep` made at commit e56856f read the same figures. The whole bench takes about 75 s at one corner on one core.
 
 The method was first tried on the model itself with hand-chosen parameters (tests/test_model_fit.py): with a single dominant pole, the bandwidth at gain 8 is gm0/(2 pi cc) times the share of OUT that reaches INN, 1/8 + 7/8 x 100/8100 because VREF moves through its 100 Ohm, which is 648.4 kHz for gm0 = 450 uS and cc = 15 pF. The bench's deck reads it within 1 % at all three levels.
 
@@ -64,7 +64,11 @@ The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at l
 
 ## THD sweeps
 
-`make thd-sweep` fits the model at tt, ss_cold and ff_hot and runs a 1.3 Vpp sine at OUT for gains 1, 2, 4 and 8 at 100 Hz, 1, 5, 10 and 20 kHz. It writes model/thd_sweep.md, with the command, commit and date and every failure, and model/thd_sweep.csv. It also runs the transistors' thd bench at each corner for the point that CI runs (gain 1, 10 kHz). `make thd-plot` draws doc/thd_sweep.png from the CSV and needs requirements-plot.txt.
+`make thd-sweep` fits the model at tt, ss_cold and ff_hot and runs a 1.3 Vpp sine at OUT for gains 1, 2, 4 and 8 at 100 Hz, 1, 5, 10 and 20 kHz. It writes model/thd_sweep.md, with the command, commit and date and every failure, and model/thd_sweep.csv. It also runs the transistors' thd bench at each corner, without mismatch samples, for the point that CI runs (gain 1, 10 kHz). The whole sweep takes about 8 minutes. `make thd-plot` draws doc/thd_sweep.png from the CSV and needs requirements-plot.txt.
+
+![THD of the model against frequency](thd_sweep.png)
+
+In the model the distortion comes from its nonlinear terms (the output headroom, the class-AB split, gm over common mode and the first stage's tanh), divided by the loop gain. It therefore rises by about 6 dB for each doubling of gain or frequency. At the CI point the model reads 5.3 to 5.8 dB lower THD than the transistors at all three corners (-82.2 against -76.9 dB at tt). At gain 1 the transistors' THD is set mostly by the step in offset where the input moves between the N and P pairs. The model has that step as vosstep but the fit leaves it at 0, so the sweeps read optimistic by about 5 dB where it matters.
 
 ## What the model leaves out
 
