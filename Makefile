@@ -40,8 +40,10 @@ signoff: deps netlists layout
 	signoff run signoff/amprailgain.toml
 	signoff run signoff/core.toml
 
+# README table and the datasheet's table at each corner, from the same run
 results:
 	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/datasheet_corners.py
 
 clean:
 	rm -rf build

@@ -166,6 +166,8 @@ meas tran out_after avg v(out) from=290u to=294.9u
 let exit_shift = 1e3*abs(out_after - out_before)
 
 * trace for the datasheet
+set wr_singlescale
+set wr_vecnames
 wrdata test_mode.dat v(inp) v(atest) v(out)
 
 echo "gain before the frames: $&gain_before"

@@ -32,6 +32,7 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | fb_string | xschem/fb_string.sch | eight res_high_po units from OUT to VREF, lvt gates to INN |
 | testmux | xschem/testmux.sch | lvt gates from VSTEER and VTAIL to ATEST |
 | testctl | rtl/testctl.sv | gain decode, serial key and test mode (doc/testctl.md), synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
+| model | model/amprailgain.va | Verilog-A model of the whole amplifier, fitted at each corner by the model bench (doc/model.md) |
 
 ## Pins
 
@@ -47,6 +48,8 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | ATEST | inout | analog test pin, off in normal operation |
 
 RSTN must be held low while VDD ramps, because the kit's flip-flops have no power-on state. Every testbench does so.
+
+doc/datasheet.md is the datasheet. xschem/amprailgain.sym places the IP in an xschem schematic, and its netlist is a `.include` of the SPICE top.
 
 ## Results
 
@@ -93,7 +96,7 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 
 ## Tools
 
-The project needs the `signoff` command on PATH, besides ngspice, xschem, Yosys, Magic, Netgen, KLayout, Python 3 with the packages in requirements.txt, and the SKY130 kit under PDK_ROOT. `signoff run` judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command on PATH, besides ngspice, xschem, Yosys, Icarus Verilog (iverilog and vvp), OpenVAF, OpenROAD with the OpenROAD flow scripts at FLOW_HOME, Magic, Netgen, KLayout, Python 3 with the packages in requirements.txt, and the SKY130 kit under PDK_ROOT. `signoff run` judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
@@ -106,6 +109,8 @@ make test        # tests of the measurement and netlist scripts
 
 The benches are plain ngspice decks in benches/, one for each row of the specification or group of rows. benches/gm.sp reads gm from one transient over common mode (doc/gm_bench.md). benches/margin.sp prints, over common mode at every corner, the smallest saturation margin of a core device with its name, the loop residual, the monitor-to-tail ratio and the follower's offset shift; it runs the core's schematic, since device probes do not reach an extracted netlist, so these figures stay out of the gm bench, which runs the extracted core.
 
+`make logic` runs the Icarus testbench and the reset test of testctl on its RTL and on the synthesised netlist, and `make flow` takes testctl through the stock OpenROAD flow at the slow and fast corners (doc/testctl.md). benches/test_mode.sp enters the key over the serial port on the whole circuit and sweeps the common mode on both test routes.
+
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
 `make model` compiles the Verilog-A model, model/amprailgain.va, into build/model/amprailgain.osdi; `make test` and the model bench need it, since the sign-off builds nothing. The model bench fits the model at its corner from short transistor runs and compares the closed-loop bandwidth at gain 8 with the transistors (doc/model.md). `make thd-sweep` runs the THD sweeps over gain and frequency on the fitted model at the three corners and writes model/thd_sweep.md, and `make thd-plot` draws doc/thd_sweep.png (requirements-plot.txt). Neither is part of CI.
@@ -114,7 +119,7 @@ The benches are plain ngspice decks in benches/, one for each row of the specifi
 
 `make layout` draws the core in batch Magic into build/layout and writes its LVS schematic, build/spice/core_lvs.spice; `make layout-png` redraws doc/layout.png. doc/layout.md describes the floorplan and its matching.
 
-`make signoff` runs both sign-off configurations: signoff/amprailgain.toml, every row of the specification on the whole amplifier with its core extracted, then signoff/core.toml, the core alone with DRC, LVS, extraction and its gm row. `make results` then copies the first one's spec table into this file. `.ci/run` does all of it from a clean clone.
+`make signoff` runs both sign-off configurations: signoff/amprailgain.toml, every row of the specification on the whole amplifier with its core extracted, then signoff/core.toml, the core alone with DRC, LVS, extraction and its gm row. `make results` then copies the first one's spec table into this file and its figures at each corner into the datasheet, and `make test-pin-plot` draws the datasheet's test-pin trace from the same run. `.ci/run` does all of it from a clean clone.
 
 ## Layout
 
