@@ -126,6 +126,11 @@ RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p
 
+* With the default truncation-error tolerance the kit's flip-flops resolve
+* wrongly across the simulator's long steps at ff_hot (the bit counter lost
+* counts), so it is tightened here, where the clocks run.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(out) v(inp) v(vref) v(atest) v(xdut.vsteer) v(xdut.vtail)

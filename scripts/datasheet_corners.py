@@ -9,7 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from results_table import commit_line, spec_table  # noqa: E402
+from results_table import commit_line, spec_table, write_block  # noqa: E402
 
 BEGIN = "<!-- corners begin -->"
 END = "<!-- corners end -->"
@@ -109,13 +109,7 @@ def main(argv=None):
     source = (f"Written by scripts/datasheet_corners.py from `signoff run {args.config}` "
               f"(SIGNOFF {verdict}), run on {stamp:%Y-%m-%d %H:%M} UTC {commit_line(pathlib.Path.cwd())}.")
 
-    datasheet = pathlib.Path(args.datasheet)
-    text = datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        parser.exit(1, f"datasheet_corners: {datasheet} needs one {BEGIN} and one {END}\n")
-    before, rest = text.split(BEGIN)
-    _, after = rest.split(END)
-    datasheet.write_text(f"{before}{BEGIN}\n{source}\n\n{body}\n{END}{after}")
+    write_block(pathlib.Path(args.datasheet), BEGIN, END, f"{source}\n\n{body}", "datasheet_corners")
     return 0
 
 

@@ -45,6 +45,16 @@ def spec_table(table_path, stamp_path, root, name, again):
     return table, datetime.datetime.fromtimestamp(run_time, datetime.timezone.utc)
 
 
+def write_block(path, begin, end, body, name):
+    """Replace what stands between the two markers of a document."""
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"{name}: {path} needs one {begin} and one {end}")
+    before, rest = text.split(begin)
+    _, after = rest.split(end)
+    path.write_text(f"{before}{begin}\n{body}\n{end}{after}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/amprailgain",
@@ -70,13 +80,7 @@ def main(argv=None):
               f"`signoff run signoff/amprailgain.toml` (SIGNOFF {verdict}), run on "
               f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
 
-    readme = pathlib.Path(args.readme)
-    text = readme.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        parser.exit(1, f"results_table: {readme} needs one {BEGIN} and one {END}\n")
-    before, rest = text.split(BEGIN)
-    _, after = rest.split(END)
-    readme.write_text(f"{before}{BEGIN}\n{source}\n\n{table}\n{END}{after}")
+    write_block(pathlib.Path(args.readme), BEGIN, END, f"{source}\n\n{table}", "results_table")
     return 0
 
 

@@ -57,3 +57,17 @@ def test_empty_run_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet_corners.main(["--run", str(tmp_path / "none")])
+
+
+def test_block_replaced_between_markers(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("head\n<!-- corners begin -->\nold\n<!-- corners end -->\ntail\n")
+    datasheet_corners.write_block(page, datasheet_corners.BEGIN, datasheet_corners.END, "new", "test")
+    assert page.read_text() == "head\n<!-- corners begin -->\nnew\n<!-- corners end -->\ntail\n"
+
+
+def test_page_without_markers_fails(tmp_path):
+    page = tmp_path / "page.md"
+    page.write_text("no markers\n")
+    with pytest.raises(SystemExit):
+        datasheet_corners.write_block(page, datasheet_corners.BEGIN, datasheet_corners.END, "new", "test")

@@ -68,13 +68,13 @@ The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at l
 
 ![THD of the model against frequency](thd_sweep.png)
 
-In the model the distortion comes from its nonlinear terms (the output headroom, the class-AB split, gm over common mode and the first stage's tanh), divided by the loop gain. It therefore rises by about 6 dB for each doubling of gain or frequency. At the CI point the model reads 5.3 to 5.8 dB lower THD than the transistors at all three corners (-82.2 against -76.9 dB at tt). At gain 1 the transistors' THD is set mostly by the step in offset where the input moves between the N and P pairs. The model has that step as vosstep but the fit leaves it at 0, so the sweeps read optimistic by about 5 dB where it matters.
+In the model the distortion comes from its nonlinear terms (the output headroom, the class-AB split, gm over common mode and the first stage's tanh), divided by the loop gain. It therefore rises by about 6 dB for each doubling of gain or frequency. At the CI point the model reads 5.3 to 5.8 dB lower THD than the transistors at all three corners (-82.2 against -76.9 dB at tt). The likely cause is the transistors' offset moving with common mode as the input moves between the N and P pairs: at tt the follower's DC error in benches/model/gm_cm.sp varies by about 70 uV over the 1.3 Vpp swing, the same order as the harmonics at -77 dB (about 90 uV). This was not checked further. The model has such a step as vosstep but the fit leaves it at 0, so the sweeps should be read as about 5 dB optimistic.
 
 ## What the model leaves out
 
 - Test mode and the serial port. CSN, SCK, SDI, RSTN, G1 and G0 are loaded by 1 TOhm only, and ATEST is open (1 TOhm to VSS).
 - Mismatch, except through the offset parameters vos and vosstep, which the fit leaves at 0.
-- The systematic offset between the N-only and P-only ends. At gain 1 this sets the transistors' THD, so the model reads lower THD there.
+- The offset's change with common mode, which is the likely reason why the model reads lower THD than the transistors at gain 1.
 - Temperature and supply, except through the corner at which it was fitted. A fit is valid at its own corner only.
 - Supply current of the bias and the input stage. Only the output pair's current flows from VDD.
 - The gain string's tap errors and the gate resistance at gains other than 8.

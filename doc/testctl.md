@@ -1,6 +1,6 @@
 # testctl
 
-testctl is the small digital block of the amplifier. It turns the gain code on G1 G0 into the one-hot GSEL lines of the feedback string, and it holds the test mode that production test sets through a three-wire serial port. In test mode the gain is forced to 1 and TSEL connects VSTEER or VTAIL to ATEST through the test mux. The RTL is rtl/testctl.sv, synthesised onto sky130_fd_sc_hd cells by syn/testctl.ys and converted to SPICE for the transistor benches by scripts/cells2spice.py.
+testctl is the small digital block of the amplifier. It turns the gain code on G1 G0 into the one-hot GSEL lines of the feedback string, and it holds the test mode that production test sets through a three-wire serial port. In test mode the gain is forced to 1 and TSEL connects VSTEER or VTAIL to ATEST through the test mux. The RTL is rtl/testctl.sv, synthesised onto sky130_fd_sc_hd cells by syn/testctl.ys and converted to SPICE for the transistor benches by scripts/cells2spice.py. Synthesis puts a clkbuf_4 on SCK and on CSN, in place of the flow's clock trees, so that the flip-flops in the transistor benches see sharp clock edges ("Counter missing counts in the test-mode bench at ff_hot").
 
 ## Ports
 
@@ -58,7 +58,7 @@ SCK may run at up to 20 MHz. These are the rules that the flow's constraints (fl
 
 SCK edges while CSN is high are not counted.
 
-CSN rising also clears the counter, so the commit cannot take the count at that edge without racing the clear. A first version did, and in the whole-circuit test-mode bench at tt the clear won and no frame was committed, although static timing gave the path 0.49 ns of hold slack. The frame is therefore checked on every SCK edge into a flag (frame_ok), set only by the 18th edge of a frame with the key and a route other than 11, and CSN rising commits the route when the flag is set. The flag changes only on SCK edges, which the rules above keep 25 ns or more from CSN rising. A CSN pulse with no SCK edge commits the last frame again and so changes nothing. We keep clock tree synthesis off the counter's clear net (flow/cts_setup.tcl), because it would otherwise take the net for a branch of the CSN tree and pad the real tree to match it.
+CSN rising also clears the counter, so the commit cannot take the count at that edge without racing the clear. A first version did, with 0.49 ns of hold slack in static timing, and in the whole-circuit test-mode bench at tt no frame was committed ("Test frame lost to the counter clear"). The frame is therefore checked on every SCK edge into a flag (frame_ok), set only by the 18th edge of a frame with the key and a route other than 11, and CSN rising commits the route when the flag is set. The flag changes only on SCK edges, which the rules above keep 25 ns or more from CSN rising. A CSN pulse with no SCK edge commits the last frame again and so changes nothing. We keep clock tree synthesis off the counter's clear net (flow/cts_setup.tcl), because it would otherwise take the net for a branch of the CSN tree and pad the real tree to match it.
 
 ## Reset
 

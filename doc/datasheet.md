@@ -1,0 +1,132 @@
+# amprailgain datasheet
+
+amprailgain is a programmable-gain amplifier for SKY130 that drives the SAR ADC of a biosignal front end. It gives non-inverting gains of 1, 2, 4 and 8 V/V about a reference at VDD/2, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and takes an input whose common mode can sit anywhere from 0.1 V to VDD-0.1 V. A complementary input pair with a constant-gm loop keeps the total input gm, and with it the bandwidth and the phase margin, flat over that whole range. The amplifier is delivered as transistor-level IP: xschem leaves, SPICE levels above them, the drawn input core, a small block of kit logic, and a Verilog-A model for system simulation.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP | input | signal, common mode 0.1 V to VDD-0.1 V |
+| VREF | input | reference at VDD/2, the bottom of the gain string |
+| OUT | output | drives 10 kOhm to VREF and 10 pF |
+| G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
+| CSN, SCK, SDI | input | serial test port |
+| RSTN | input | reset of the test logic, active low |
+| ATEST | inout | analog test pin, open in normal operation |
+
+The gain is set by a string of eight equal res_high_po units from OUT to VREF, about 40 kOhm in all, so VREF must be driven. Every figure below is for VREF from VDD/2 through 100 Ohm and INP from a 1 kOhm source. The digital inputs are kit CMOS inputs on VDD.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Input common mode at gain 1 | 0.1 | | VDD-0.1 | V |
+| OUT, gains 1 to 8, gain error within 1 % | 0.1 | | VDD-0.1 | V |
+| Load on OUT | | 10 kOhm to VREF and 10 pF | | |
+| VREF | | VDD/2 | | V |
+| Load on ATEST in test mode | | | 100 | pF |
+| SCK frequency | | | 20 | MHz |
+
+At gain 8 the input stays within 0.1 V of VREF for OUT to stay in range, so the common-mode range matters at gain 1 above all.
+
+## Performance
+
+Every row of the specification, and the project's own rows, are judged by the sign-off command at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure is the worst over every condition that its row allows (common mode, output level and, for the mismatch rows, 30 fixed seeds). The input core is simulated as extracted from its layout and the other blocks from their schematics, except where the Source column says otherwise.
+
+<!-- corners begin -->
+<!-- corners end -->
+
+The open-loop DC gain misses the specification's 70 dB with the output within 0.1 V of a rail, where the output device that sources the load is in triode. With OUT at VREF it is 83 to 87 dB. The closed-loop gain error, which is what the ADC sees, stays within 0.31 % over the whole output range ("Open-loop gain at the ends of the output range" has the three attempts and the reasons).
+
+## Further figures
+
+These figures are not rows of the specification. They come from `make characterize` (datasheet/characterize.toml, benches in benches/datasheet/), run on 2026-12-25 at commit 892bb94, which wrote datasheet/results.md with the value at each corner. The core is extracted and the other blocks are schematics, as in the sign-off. The table gives the worst over the three corners. Start-up time is the startup row in the table above.
+
+| Parameter | Worst | Unit | Corner | Conditions |
+|---|---|---|---|---|
+| CMRR | 81.7 | dB | ff_hot | gain 1, offset spread over 0.1 V to VDD-0.1 V |
+| CMRR between neighbouring levels | 69.4 | dB | ff_hot | near 1.83 V, where the P pair turns off |
+| PSRR at 1 kHz | 57.5 | dB | tt | from VDD, input-referred, gain 1 with the common mode at VDD-0.1 V (76.6 dB at mid-supply) |
+| PSRR at 10 kHz | 44.1 | dB | ff_hot | same case (54.7 dB or more at mid-supply) |
+| Slew rate, rising / falling | 1.25 / 1.46 | V/us | ss_cold | gain 1, 0.1 V to VDD-0.1 V step |
+| Settling to 0.1 %, gain 1 | 1.57 | us | ss_cold | full-scale step |
+| Settling to 0.1 %, gain 8 | 4.68 | us | ss_cold | full-scale step |
+| Overload recovery to 1 % | 2.93 | us | ss_cold | OUT driven into either rail for 10 us, gains 1 and 8 |
+| Overshoot after overload, gain 1 | 10.6 | % | ff_hot | INP driven to VSS and back |
+| Input range at gain 1 | 0.062 to VDD-0.088 | V | ff_hot | local gain within 1 % into 10 kOhm |
+| Output swing at gain 8 | 0.138 to VDD-0.254 | V | ff_hot | local gain within 1 % into 10 kOhm |
+| Closed-loop -3 dB bandwidth, gain 1 / 8 | 2490 / 320 | kHz | ss_cold | mid-supply, no peaking above 0.06 dB at any gain |
+| Noise, 10 Hz to 10 kHz, gain 8 | 3.18 | uV rms | ff_hot | input-referred |
+
+The output swing is judged here by the local slope, which is stricter than the function row's gain error over 0.2 V segments. Near the top rail the open-loop gain falls (see the dc_gain row), so the local gain at gain 8 drops below 1 % of its value 0.25 V from VDD, although the gain error over the whole range stays within the function row's 1 %.
+
+## Curves
+
+The curves are drawn by committed scripts from the runs named in their footers.
+
+![total input gm against common mode at the three corners](datasheet_gm.png)
+
+![closed-loop response at each gain](datasheet_closedloop.png)
+
+![THD against frequency at each gain, from the model, which reads about 5 dB below the transistors at the CI point (doc/model.md)](thd_sweep.png)
+
+![input-referred noise density at gain 8](datasheet_noise.png)
+
+![PSRR against frequency](datasheet_psrr.png)
+
+![full-scale step at gains 1 and 8](datasheet_step.png)
+
+![ATEST in test mode over a common-mode sweep, both routes](datasheet_test_pin.png)
+
+## Serial port and test mode
+
+The test logic (testctl) decodes G1 G0 into one gate of the gain string. For production test it also takes 18-bit frames on a three-wire port: CSN low selects, SDI is taken on each SCK rising edge, MSB first. The first 16 bits are the key 0xA35C and the last two the route. A frame is committed when CSN rises, and only if exactly 18 bits arrived with the right key and a route other than 11. A short, long or wrong frame changes nothing.
+
+| Route | Effect | Gain | ATEST |
+|---|---|---|---|
+| 00 | leaves test mode | from G1 G0 | open |
+| 01 | test mode, VSTEER on ATEST | 1 | VSTEER |
+| 10 | test mode, VTAIL on ATEST | 1 | VTAIL |
+| 11 | reserved, ignored | unchanged | unchanged |
+
+For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower whatever G1 G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which moves the added tail current from the N pair to the P pair as the common mode rises, so its trace shows where the steering transition sits. VTAIL is the diode voltage of the N tail monitor, which follows the N tail current as the N pair starves near VSS. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| SCK period | 50 | | ns |
+| SCK high, SCK low | 25 | | ns |
+| SDI change after SCK falls | 0 | 10 | ns |
+| CSN falling to the first SCK rising edge | 25 | | ns |
+| last SCK rising edge to CSN rising | 25 | | ns |
+| CSN high between frames | 50 | | ns |
+
+doc/testctl.md describes the logic and its timing constraints.
+
+## Power-up
+
+The kit's flip-flops have no power-on state, so the test logic could wake in test mode. RSTN must be held low while VDD ramps, and released only with CSN high and SCK low. RSTN low clears the test mode, and the gain decode works while it is low. The bias, the constant-gm loop and OUT settle within the startup row's figure after a slow or a fast supply ramp.
+
+## Integration
+
+| File | Use |
+|---|---|
+| spice/amprailgain.spice | SPICE top, which includes the levels and leaves below it |
+| xschem/amprailgain.sym | symbol of the top cell, whose netlist is the SPICE top |
+| model/amprailgain.va | Verilog-A model, compiled with OpenVAF (doc/model.md) |
+| rtl/testctl.sv | test logic, synthesised onto sky130_fd_sc_hd |
+| layout/core.tcl | Magic script that draws the input core |
+
+The symbol's netlist is a `.include` of spice/amprailgain.spice, so the folder of the IP must be on the simulator's include path, with the leaves netlisted by `make netlists`.
+
+## What is not verified
+
+- The second gain range below unity is not built.
+- Only the input core is drawn. The output stage, bias, gain string, test mux and test logic are simulated from their schematics, with estimated wire loads, and the logic is placed and routed by the stock flow but not merged with the analog layout. LVS of the logic is not taken from the flow, whose own LVS step fails as installed.
+- Mismatch is sampled with 30 fixed seeds, at the three corners for the rows that name them and at tt for the others, so the tails of the distributions are estimates.
+- Temperature and supply are judged at the three corners and, outside CI, at the crossings in crossings/results.md. Intermediate points are not simulated.
+- ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point. Noise in test mode and the effect of SCK activity on OUT are not measured.
+- ESD, pads, package and substrate coupling from other blocks are outside this IP.
+- The model covers the amplifier in normal operation at one corner per fit. It does not model the test logic, mismatch other than an offset, or temperature apart from its fitted corner.
