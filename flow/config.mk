@@ -24,3 +24,6 @@ export PLACE_DENSITY = 0.6
 
 # clock tree
 export PRE_CTS_TCL = $(FLOW_DESIGN_DIR)cts_setup.tcl
+
+# synthesis, with ABC started afresh for each call (flow/synth.tcl)
+export SYNTH_SCRIPT = $(FLOW_DESIGN_DIR)synth.tcl

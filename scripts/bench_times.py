@@ -7,8 +7,10 @@ import sys
 
 
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    if not deck.is_file():
+    """Seconds from the run's deck, or a command bench's command line, to its last file."""
+    starts = [folder / "run.sp", folder / "command.log.cmd"]
+    deck = next((path for path in starts if path.is_file()), None)
+    if deck is None:
         return None
     start = deck.stat().st_mtime
     end = max(path.stat().st_mtime for path in folder.iterdir())
@@ -34,7 +36,7 @@ def main(argv=None):
         for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
             seconds = run_seconds(folder)
             if seconds is None:
-                parser.exit(1, f"bench_times: {folder} has no run.sp\n")
+                parser.exit(1, f"bench_times: {folder} has no run.sp or command.log.cmd\n")
             times[folder.name] = seconds
         if not times:
             parser.exit(1, f"bench_times: {bench} has no runs\n")

@@ -13,11 +13,11 @@ END = "* end of serial frames"
 
 # start in us, key, route, number of bits sent
 FRAMES = [
-    (30, KEY ^ 0x0001, 0b01, 18),
-    (34, KEY, 0b01, 19),
-    (40, KEY, 0b01, 18),
-    (155, KEY, 0b10, 18),
-    (275, KEY, 0b00, 18),
+    (26, KEY ^ 0x0001, 0b01, 18),
+    (29, KEY, 0b01, 19),
+    (32, KEY, 0b01, 18),
+    (100, KEY, 0b10, 18),
+    (172, KEY, 0b00, 18),
 ]
 
 

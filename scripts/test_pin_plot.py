@@ -20,7 +20,7 @@ from results_table import commit_line, spec_table  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 # sweep windows of benches/test_mode.sp, in seconds
-ROUTES = {"VSTEER (route 01)": (52e-6, 148e-6, "-"), "VTAIL (route 10)": (167e-6, 263e-6, "--")}
+ROUTES = {"VSTEER (route 01)": (40e-6, 96e-6, "-"), "VTAIL (route 10)": (108e-6, 164e-6, "--")}
 
 
 def sweep(path, start, stop):

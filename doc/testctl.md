@@ -68,7 +68,7 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 
 `make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every gain code, RSTN in test mode, and 400 random frames from a fixed seed. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/frame_check_off_by_one.patch) sets the frame flag on the 19th bit in place of the 18th, so that 18-bit frames never commit and 19-bit ones do, and the logic bench must fail on it.
 
-`make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it.
+`make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it. Its synthesis is the stock script with one change (flow/synth.tcl): ABC is named through scripts/abc_fresh.sh, so that Yosys starts it afresh with a script file for each call. Yosys otherwise keeps one ABC process and waits on a pipe for its prompt, and in a CI run under full load both waited on each other until the bench timed out after 30 minutes. syn/testctl.ys does the same.
 
 | Figure | Value | Corner |
 |---|---|---|
