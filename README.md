@@ -56,7 +56,7 @@ doc/datasheet.md is the datasheet. xschem/amprailgain.sym places the IP in an xs
 The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. The model rows compare the Verilog-A model with that same circuit, and the logic and flow rows come from Icarus and the OpenROAD flow, which no corner bears on. doc/datasheet.md gives every row at each corner. The Status column is the sign-off command's own wording, which reads "on the schematic" whenever any block of a deck comes from its schematic, so it reads so for the rows with the extracted core too. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
-Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 13:22 UTC at commit 495a14f (clean).
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 17:19 UTC at commit bb011f5 (clean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 | THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -71.908 | dB | ss_cold | -83.271 | -71.908 | met on the schematic |
 | unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 68.228 | deg | ff_hot | 68.228 | 77.435 | met on the schematic |
 | open-loop DC gain into 10 kOhm | at least 70 | 57.206 | dB | ff_hot | 57.206 | 61.822 | missed on the schematic |
-| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 22.792 | nV/rtHz | ff_hot | 20.046 | 22.792 | met on the schematic |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 22.869 | nV/rtHz | ff_hot | 20.046 | 22.869 | met on the schematic |
 | input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 0.85753 | mV | tt cmpoint=1, sigma of 30 samples | 0.66439 | 0.85753 | met on the schematic |
 | supply current at typical | at most 360 | 350.75 | uA | tt | 350.75 | 350.75 | met on the schematic |
 | total input gm within 5 % | at most 5 | 2.7031 | % | ff_hot | 1.4603 | 2.7031 | met on the schematic (stretch) |
@@ -74,13 +74,13 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 | closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 65.501 | deg | ff_hot | 65.501 | 75.841 | met on the schematic |
 | phase margin of the constant-gm loop at every common mode | at least 45 | 56.521 | deg | ff_hot | 56.521 | 63.02 | met on the schematic |
 | unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 135.78 | kHz | tt | 135.78 | 142.76 | met on the schematic |
-| bias, loop and output settled after slow and fast supply ramps | at most 50 | 15.576 | us | ss_cold | 8.0104 | 15.576 | met on the schematic |
-| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 |  | % |  |  |  | not measured |
-| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at slow and fast with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | 14.251 | us | ss_cold | 8.0213 | 14.251 | met on the schematic |
+| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 | 1.9037 | % | ff_hot | 1.1974 | 1.9037 | met on the schematic |
+| self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| routing and DRC violations of the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst setup slack at slow and fast with 5 % derate | at least 0 | 14.245 | ns | tt | 14.245 | 14.245 | met on the schematic |
+| worst hold slack at slow and fast with 5 % derate | at least 0 | 0.2118 | ns | tt | 0.2118 | 0.2118 | met on the schematic |
 | worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 856 | Ohm | ss_cold | 230.46 | 856 | met on the schematic |
 | worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | 785.49 | Ohm | ss_cold | 298.3 | 785.49 | met on the schematic |
 | largest current into or out of VSTEER or VTAIL with the test mux off, ATEST held at VSS or VDD through 100 Ohm, both nodes from 0.1 V to VDD-0.1 V | at most 10 | 3.9724 | nA | ff_hot | 0.0018992 | 3.9724 | met on the schematic |
@@ -89,9 +89,15 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 | smallest VDS - VDSAT of a core device over common mode, tails of a pair that has turned off aside, on the schematic | at least 50 | 51.01 | mV | ff_hot | 51.01 | 66.19 | met on the schematic |
 | imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | 0.8403 | % | ff_hot | 0.4403 | 0.8403 | met on the schematic |
 | start-up current into the bias once running, in percent of the reference current | at most 0.1 | 6.2035e-10 | % | ff_hot | 2.0149e-17 | 6.2035e-10 | met on the schematic |
+| shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | 0.048 | mV | ss_cold | 0.027 | 0.048 | met on the schematic |
+| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | 2.4576 | mV | ff_hot | 2.0954 | 2.4576 | met on the schematic |
+| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | 2.1753 | mV | ss_cold | 1.0635 | 2.1753 | met on the schematic |
+| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | 229.89 | mV | ss_cold | 229.89 | 319.82 | met on the schematic |
+| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | 0.052 | mV | ss_cold | 0.029 | 0.052 | met on the schematic |
 | total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | 6.1639 | % | ss_cold levels=1 step=0.1 sample 2 | 0.90176 | 6.1639 | met on the schematic |
 | THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | -63.111 | dB | tt sample 3 | -84.395 | -63.111 | met on the schematic |
 | worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | 0.51151 | % | ss_cold sample 16 | 0.028977 | 0.51151 | met on the schematic |
+| closed-loop -3 dB bandwidth at gain 8 from the model, worst of OUT at VREF and at the 1.3 Vpp full-scale peaks; at least 224 kHz keeps the gain droop at 10 kHz, the top of the signal band, within 0.1 %, a tenth of the function row's gain error | at least 224 | 272.69 | kHz | ss_cold | 272.69 | 565.77 | met on the schematic |
 <!-- results end -->
 
 ## Tools
