@@ -9,7 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from results_table import commit_line, spec_table, write_block  # noqa: E402
+from results_table import WRITTEN, commit_line, spec_table, write_block  # noqa: E402
 
 BEGIN = "<!-- corners begin -->"
 END = "<!-- corners end -->"
@@ -107,7 +107,7 @@ def main(argv=None):
 
     body = table(rows_of(pathlib.Path(args.config)), read_values(run / "spec" / "values.csv"))
     source = (f"Written by scripts/datasheet_corners.py from `signoff run {args.config}` "
-              f"(SIGNOFF {verdict}), run on {stamp:%Y-%m-%d %H:%M} UTC {commit_line(pathlib.Path.cwd())}.")
+              f"(SIGNOFF {verdict}), run on {stamp:%Y-%m-%d %H:%M} UTC {commit_line(pathlib.Path.cwd(), WRITTEN)}.")
 
     write_block(pathlib.Path(args.datasheet), BEGIN, END, f"{source}\n\n{body}", "datasheet_corners")
     return 0

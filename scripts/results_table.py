@@ -18,11 +18,17 @@ def head_time(root):
     return int(result.stdout) if result.returncode == 0 else None
 
 
-def commit_line(root):
+# the documents that make results writes, left out of the check for changes
+WRITTEN = ("README.md", "doc/datasheet.md")
+
+
+def commit_line(root, written=()):
+    """HEAD and whether the tree has changes, other than in the files being written."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                           capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True)
+    excluded = [f":(exclude){path}" for path in written]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "."] + excluded,
+                           cwd=root, capture_output=True, text=True)
     if head.returncode != 0:
         return "outside a git checkout"
     state = "with uncommitted changes" if dirty.stdout.strip() else "clean"
@@ -78,7 +84,7 @@ def main(argv=None):
                               "run signoff run again")
     source = (f"Written by scripts/results_table.py from the spec table of "
               f"`signoff run signoff/amprailgain.toml` (SIGNOFF {verdict}), run on "
-              f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root)}.")
+              f"{stamp:%Y-%m-%d %H:%M} UTC {commit_line(root, WRITTEN)}.")
 
     write_block(pathlib.Path(args.readme), BEGIN, END, f"{source}\n\n{table}", "results_table")
     return 0
