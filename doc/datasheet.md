@@ -91,19 +91,19 @@ These figures are not rows of the specification. They come from `make characteri
 |---|---|---|---|---|
 | CMRR | 81.7 | dB | ff_hot | gain 1, offset spread over 0.1 V to VDD-0.1 V |
 | CMRR between neighbouring levels | 69.4 | dB | ff_hot | near 1.83 V, where the P pair turns off |
-| PSRR at 1 kHz | 57.5 | dB | tt | from VDD, input-referred, gain 1 with the common mode at VDD-0.1 V (76.6 dB at mid-supply) |
+| PSRR at 1 kHz | 57.5 | dB | tt | from VDD, input-referred, gain 1 with the common mode at VDD-0.1 V (74.7 dB or more at mid-supply) |
 | PSRR at 10 kHz | 44.1 | dB | ff_hot | same case (54.7 dB or more at mid-supply) |
 | Slew rate, rising / falling | 1.25 / 1.46 | V/us | ss_cold | gain 1, 0.1 V to VDD-0.1 V step |
 | Settling to 0.1 %, gain 1 | 1.57 | us | ss_cold | full-scale step |
 | Settling to 0.1 %, gain 8 | 4.68 | us | ss_cold | full-scale step |
 | Overload recovery to 1 % | 2.93 | us | ss_cold | OUT driven into either rail for 10 us, gains 1 and 8 |
 | Overshoot after overload, gain 1 | 10.6 | % | ff_hot | INP driven to VSS and back |
-| Input range at gain 1 | 0.062 to VDD-0.088 | V | ff_hot | local gain within 1 % into 10 kOhm |
+| Input range at gain 1 | 0.062 to VDD-0.098 | V | ff_hot / ss_cold | local gain within 1 % into 10 kOhm |
 | Output swing at gain 8 | 0.138 to VDD-0.254 | V | ff_hot | local gain within 1 % into 10 kOhm |
 | Closed-loop -3 dB bandwidth, gain 1 / 8 | 2490 / 320 | kHz | ss_cold | mid-supply, no peaking above 0.06 dB at any gain |
 | Noise, 10 Hz to 10 kHz, gain 8 | 3.18 | uV rms | ff_hot | input-referred |
 
-The output swing is judged here by the local slope, which is stricter than the function row's gain error over 0.2 V segments. Near the top rail the open-loop gain falls (see the dc_gain row), so the local gain at gain 8 drops below 1 % of its value 0.25 V from VDD, although the gain error over the whole range stays within the function row's 1 %.
+The output swing is judged here by the local slope, which is stricter than the function row's gain error over 0.2 V segments. Near the top rail the open-loop gain falls (see the dc_gain row), so from 0.25 V below VDD the local gain at gain 8 is more than 1 % below 8, although the gain error over the whole range stays within the function row's 1 %.
 
 ## Curves
 
