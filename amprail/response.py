@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from amprail import MeasurementError, column, read_wrdata
+from amprail.model_fit import bandwidth_3db
 from amprail.noise import read_ascii_raw
 from amprail.worst import worst
 
@@ -41,14 +42,7 @@ def bandwidth(f, H):
     if abs(slope) > FLAT_SLOPE:
         raise MeasurementError(f"response is not flat at {f[0]:.3g} Hz, start the sweep lower")
     low = magnitude[0]
-    below = np.flatnonzero(magnitude < low / np.sqrt(2))
-    if below.size == 0:
-        raise MeasurementError(f"response stays within 3 dB up to {f[-1]:.3g} Hz")
-    k = below[0]
-    x0, x1 = np.log(f[k - 1]), np.log(f[k])
-    y0, y1 = np.log(magnitude[k - 1] / low), np.log(magnitude[k] / low)
-    target = np.log(1 / np.sqrt(2))
-    corner = float(np.exp(x0 + (target - y0) / (y1 - y0) * (x1 - x0)))
+    corner = bandwidth_3db(f, magnitude)
     peaking = float(20 * np.log10(np.max(magnitude) / low))
     return float(low), corner, peaking
 
