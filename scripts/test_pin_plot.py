@@ -6,19 +6,14 @@ import json
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from amprail import MeasurementError, read_wrdata  # noqa: E402
+from datasheet_plots import COLOURS, CORNERS, new_figure, save  # noqa: E402
 from results_table import commit_line, spec_table  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 # sweep windows of benches/test_mode.sp, in seconds
 ROUTES = {"VSTEER (route 01)": (40e-6, 96e-6, "-"), "VTAIL (route 10)": (108e-6, 164e-6, "--")}
 
@@ -51,8 +46,7 @@ def main(argv=None):
     source = (f"signoff run signoff/amprailgain.toml (SIGNOFF {verdict}), test_mode bench, "
               f"{stamp:%Y-%m-%d %H:%M} UTC, {commit_line(pathlib.Path.cwd())}")
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
+    figure, axes = new_figure(source)
     for corner in CORNERS:
         path = run / "spec" / "test_mode" / corner / "test_mode.dat"
         for label, (start, stop, style) in ROUTES.items():
@@ -62,9 +56,7 @@ def main(argv=None):
     axes.set_ylabel("ATEST, 100 pF (V)")
     axes.set_title("Test pin over a common-mode sweep")
     axes.legend(fontsize=7)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(args.output)
+    save(figure, axes, args.output)
     return 0
 
 
