@@ -75,8 +75,7 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 | logic.failures | 0 | |
 | logic.unknown_outputs | 0 | |
 | flow.violations | 0 | |
-| flow.setup_slack_ns | 14.86 ns | fast |
-| flow.hold_slack_ns | 0.21 ns | fast |
-| hold slack of the commit path through the counter's clear | 0.49 ns | fast |
+| flow.setup_slack_ns | 14.24 ns | slow |
+| flow.hold_slack_ns | 0.21 ns | flow report |
 
-The figures come from `signoff sim signoff/amprailgain.toml logic --corner tt` and `signoff sim signoff/amprailgain.toml flow --corner tt`, run at commit e9141a7 on 2026-12-25. The commit path has 1.51 ns of hold slack at the slow corner.
+The figures come from `.ci/run` on a clean clone at commit bb011f5 on 2026-12-25, whose sign-off run the README's table names. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
