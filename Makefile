@@ -30,8 +30,9 @@ build/deps.stamp: requirements.txt
 test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-# main job: the whole amplifier from power-up at tt, through the gain decode
-function: deps netlists
+# main job: the whole amplifier from power-up at tt, through the gain decode and
+# with the core as drawn, so the layout is built first
+function: deps netlists layout
 	signoff sim signoff/amprailgain.toml function --corner tt
 	@grep '^gain [1248]:' build/signoff/amprailgain.sim.function/spec/function/tt/run.log
 
