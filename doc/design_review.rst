@@ -35,7 +35,7 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R5
      - With 20 um2 input devices and 40 um2 sinks, 1/f noise gives about 89 nV/rtHz at gain 8.
      - serious
-     - Input devices of 77 um2 (N) and 288 um2 (P), summing sinks of 600 um2 and sources of 1500 um2 at L = 5.
+     - Input devices of 173 um2 (N, 192/0.9) and 648 um2 (P, 216/3), summing sinks of 880 um2 (176/5) and sources of 2000 um2 (400/5). The first cut had 77, 288, 600 and 1500 um2; the areas grew with the offset-step work of R6.
      - noise bench, which lists the five largest contributors: 18.5 nV/rtHz worst (ff_hot), with the gain-8 string resistor, the summing sinks and the N pair on top at tt.
    * - R6
      - The offset step between the pairs sets THD at gain 1. Pairs sized only for the offset row give -54 dB at 2 sigma.
