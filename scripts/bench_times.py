@@ -31,6 +31,7 @@ def main(argv=None):
     if not benches:
         parser.exit(1, f"bench_times: no bench folders in {spec}\n")
     print(f"{'bench':<12} {'runs':>5} {'total s':>9} {'longest s':>10}  longest run")
+    grand_total = 0.0
     for bench in benches:
         times = {}
         for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
@@ -43,6 +44,8 @@ def main(argv=None):
         longest = max(times, key=times.get)
         print(f"{bench.name:<12} {len(times):>5} {sum(times.values()):>9.1f} "
               f"{times[longest]:>10.1f}  {longest}")
+        grand_total += sum(times.values())
+    print(f"{'all':<12} {'':>5} {grand_total:>9.1f}")
     return 0
 
 
