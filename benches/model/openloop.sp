@@ -10,7 +10,7 @@ VIN INS VREF dc 0 ac 1
 RINP INS INP 1k
 
 * DC servo as in benches/openloop.sp: closed at DC through LSERVO, open
-* above a few Hz, with OUT shifted by swing from INN
+* above a few tenths of a hertz, with OUT shifted by swing from INN
 .param swing=0
 LSERVO OUT NS 1e12
 VSHIFT NS INN {swing}
@@ -39,7 +39,7 @@ echo "output_gm = $&gm_p $&gm_n"
 echo "output_gds = $&gds_p $&gds_n"
 echo "output_id = $&id_p $&id_n"
 echo "output_cgg = $&cgg_p $&cgg_n"
-ac dec 10 10 1g
+ac dec 10 0.1 1g
 let error = v(inp) - v(inn)
 wrdata openloop.dat v(out) error
 
@@ -49,7 +49,7 @@ set swings = ( -0.65 0.65 )
 foreach index 1 2
   alterparam swing=$swings[$index]
   reset
-  ac lin 1 10 10
+  ac lin 1 0.1 0.1
   let gain = abs(v(out)/(v(inp) - v(inn)))
   echo "gain_$names[$index] = $&gain"
   destroy all
