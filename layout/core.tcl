@@ -16,13 +16,36 @@ pfet MPT      288   8     24   TP     VBP    VDD    VDD
 pfet MPS1     400   5     20   FT1    X1     VDD    VDD
 pfet MPS2     400   5     20   FT2    X1     VDD    VDD
 pfet MPC1     320   2     16   X1     VCP    FT1    VDD
-pfet MPC2     320   2     16   X2     VCP    FT2    VDD
-pfet MF1      40    0.5   4    Y1     VFQ    X1     X1
-nfet MF2      3     1     1    X1     VFN    Y1     VSS
+pfet MPC2     320   1     16   X2     GP2    FT2    VDD
+pfet MF1      14    1     2    Y1     VFQ    X1     X1
+nfet MF2      6     1     1    X1     VFN    Y1     VSS
 nfet MNS1     176   5     16   FB1    VBN    VSS    VSS
 nfet MNS2     176   5     16   FB2    VBN    VSS    VSS
 nfet MNC1     120   2     6    Y1     VCN    FB1    VSS
-nfet MNC2     120   2     6    Y2     VCN    FB2    VSS
+nfet MNC2     120   2     6    Y2     GN2    FB2    VSS
+
+# booster of MPC2
+#    name      W     L    nf   D      G      S      B      Vt
+nfet MAP1     10    1     2    DPA    FT1    SAP    VSS    svt
+nfet MAP2     10    1     2    DPB    FT2    SAP    VSS    svt
+nfet MAPT     22    8     2    SAP    VBN    VSS    VSS
+pfet MAPD1    4     1     1    DPA    DPA    VDD    VDD
+pfet MAPD2    4     1     1    DPB    DPB    VDD    VDD
+pfet MAPO1    4     1     1    GP2    DPA    VDD    VDD
+pfet MAPO2    4     1     1    DPC    DPB    VDD    VDD
+nfet MAPM1    1     4     1    DPC    DPC    VSS    VSS
+nfet MAPM2    1     4     1    GP2    DPC    VSS    VSS
+
+# booster of MNC2
+pfet MAN1     20    1     2    DNA    FB1    SAN    VDD
+pfet MAN2     20    1     2    DNB    FB2    SAN    VDD
+pfet MANT     40    8     4    SAN    VBP    VDD    VDD
+nfet MAND1    2     1     1    DNA    DNA    VSS    VSS
+nfet MAND2    2     1     1    DNB    DNB    VSS    VSS
+nfet MANO1    2     1     1    GN2    DNA    VSS    VSS
+nfet MANO2    2     1     1    DNC    DNB    VSS    VSS
+pfet MANM1    2     4     1    DNC    DNC    VDD    VDD
+pfet MANM2    2     4     1    GN2    DNC    VDD    VDD
 
 # tail monitors and followers
 nfet MMN      96    0.9   12   XN     INP    TNM    TNM
@@ -176,13 +199,14 @@ row replicas_p_a p {
 row replicas_p_b p {
     SRP  {-MRP2 MRP2 MRP1 -MRP1}
     SRPR {-MRQ2 MRQ2 MRQ1 -MRQ1}
+    VDD  {-MAN1 MAN1 MAN2 MAN2 MAN1 -MAN1 MANT MANM1 MANM2}
 }
 row tails_a n {
     VSS {-MNT MNT MTNM MNT MNT MTFN MNT -MNT -MNS1 MNS1 MNS2 MNS2 MNS1 -MNS1}
 }
 row tails_b n {
     VSS {-MNT MNT MTFN MNT MNT MTNM MNT -MNT -MFC3 MFC3 MFC4 MKP3 MFC4 MFC3 -MFC3 MRRT MFNI MVPS
-         -MNC1 MNC1 MNC2 MNC2 MNC1 -MNC1}
+         -MNC1 MNC1 MNC2 MNC2 MNC1 -MNC1 MANO1 MAND1 MAND2 MANO2}
 }
 row added_n n {
     VSS {-MTNA1 MTNA1 MTNA2 MTNMA MNSH MTNA3 MTNA4 -MTNA4 -MRT1 MRT1 MRT2 -MRT2 MKNI MKN1 MKN2 MVT MADD}
@@ -196,6 +220,7 @@ row comparison_n n {
 }
 row dividers_a n {
     VSS {RSR2 RSR1 RVC RDEG}
+    VSS {-MAP1 MAP1 MAP2 MAP2 MAP1 -MAP1 MAPT MAPM1 MAPM2}
 }
 row dividers_b n {
     VSS {RST2 RST1 RPO}
@@ -207,7 +232,7 @@ row tails_p_b p {
     VDD {-MPT MPT MTFP MPT MPT MTPM MPT -MPT -MCCA MCCA MCCB MCCB MCCA -MCCA MVCS MFPI}
 }
 row summing_p p {
-    VDD {-MPS1 MPS1 MPS2 MPS2 MPS1 -MPS1 -MPC1 MPC1 MPC2 MPC2 MPC1 -MPC1}
+    VDD {-MPS1 MPS1 MPS2 MPS2 MPS1 -MPS1 -MPC1 MPC1 MPC2 MPC2 MPC1 -MPC1 MAPO1 MAPD1 MAPD2 MAPO2}
 }
 row followers_p p {
     VDD {-MNB MNB MNB2 MNB3 MNB4 MNB2 MNB -MNB MFNB MFD2 MKN3}

@@ -65,13 +65,21 @@ proc via3 {x y} {
 
 # device table
 
-proc nfet {name w l nf d g s b} {
-    set ::device($name) [dict create type nfet w $w l $l nf $nf d $d g $g s $s b $b]
-    lappend ::devices $name
+# The last column, Vt, is lvt by default, or svt for the kit's plain 01v8
+# device.
+proc nfet {name w l nf d g s b {vt lvt}} {
+    transistor nfet $name $w $l $nf $d $g $s $b $vt
 }
 
-proc pfet {name w l nf d g s b} {
-    set ::device($name) [dict create type pfet w $w l $l nf $nf d $d g $g s $s b $b]
+proc pfet {name w l nf d g s b {vt lvt}} {
+    transistor pfet $name $w $l $nf $d $g $s $b $vt
+}
+
+proc transistor {type name w l nf d g s b vt} {
+    if {$vt ni {lvt svt}} {
+        error "$name: Vt must be lvt or svt, not $vt"
+    }
+    set ::device($name) [dict create type $type vt $vt w $w l $l nf $nf d $d g $g s $s b $b]
     lappend ::devices $name
 }
 
@@ -250,7 +258,8 @@ proc place_unit {token x y} {
             set skirt [expr {$type eq "pfet" ? 0.18 : 0.0}]
             box values [u [expr {$x - $skirt}]] [u [expr {$y - $lift}]] \
                 [u [expr {$x - $skirt}]] [u [expr {$y - $lift}]]
-            magic::gencell sky130::sky130_fd_pr__${type}_01v8_lvt $instance \
+            set suffix [dict get {lvt _lvt svt ""} [dict get $spec vt]]
+            magic::gencell sky130::sky130_fd_pr__${type}_01v8$suffix $instance \
                 w $finger l $l nf $nf guard 0 topc 1 botc 0 full_metal 1
             select cell $instance
             set placed [box values]
