@@ -1,16 +1,18 @@
 # Core layout
 
-The core cell holds the two xschem leaves input_stage and gm_loop in one drawn cell, so the input pairs, their tails and the constant-gm loop's monitors, replicas and mirrors can share common centroids. It is 318 um wide and 541 um tall, pins included, and holds every device of the two schematics except the five wire-load estimates (CWP, CWN, CWG, CWS, CWT). `make layout` runs layout/core.tcl in batch Magic, which writes build/layout/core.mag and core.gds, and it also writes the LVS schematic build/spice/core_lvs.spice. `make layout-png` redraws the picture below from the GDS.
+The core cell holds the two xschem leaves input_stage and gm_loop in one drawn cell, so the input pairs, their tails and the constant-gm loop's monitors, replicas and mirrors can share common centroids. The input stage includes the two boosters, small current-mirror amplifiers that drive the gates of the output cascodes MPC2 and MNC2 (GP2 and GN2). The cell is 318 um wide and 566 um tall, pins included, and holds every device of the two schematics except the five wire-load estimates (CWP, CWN, CWG, CWS, CWT). `make layout` runs layout/core.tcl in batch Magic, which writes build/layout/core.mag and core.gds, and it also writes the LVS schematic build/spice/core_lvs.spice. `make layout-png` redraws the picture below from the GDS.
 
 ![core layout](layout.png)
 
 ## How the cell is built
 
-Every transistor comes from the kit's Magic generator (`magic::gencell sky130::...`) as a unit of whole fingers, and every placement and wire is computed in the script. A schematic device is split into equal units, one for each time its name appears in the floorplan. For example MPS1 (nf = 20) is written twice and becomes two units of 10 fingers, and LVS merges the parallel units back into the schematic's device. A name written as `-MPS1` is a one-finger dummy with MPS1's finger width and length. Its drain, gate and source are all on the body net of its island, so LVS drops it.
+Every transistor comes from the kit's Magic generator (`magic::gencell sky130::...`) as a unit of whole fingers, and every placement and wire is computed in the script. A schematic device is split into equal units, one for each time its name appears in the floorplan. For example MPS1 (nf = 20) is written twice and becomes two units of 10 fingers, and LVS merges the parallel units back into the schematic's device. A name written as `-MPS1` is a one-finger dummy with MPS1's finger width, length and Vt. Its drain, gate and source are all on the body net of its island, so LVS drops it.
 
 The cell is a stack of rows, and each row holds one or more islands. An island is a tap ring (p+ in a p-well, n+ in an n-well) with its units side by side inside. The gate pads of each unit are joined by an m1 strap along its top. Below every row is a channel of horizontal m2 tracks for the source and drain nets, which the fingers' m1 stripes reach, and above it a channel of m2 tracks for the gate nets, reached by one m1 stub a unit. A net has one track in each channel it uses. A net that uses more than one channel gets a vertical m3 lane, and the lanes stand side by side in a band in the middle of the cell, ordered by the mean x of their connections. VDD and VSS lanes are 1.2 um wide and the others 0.4 um.
 
 The device sizes are in the table at the top of layout/core.tcl, one line a device, with W as the total width, so a new W, L or nf is a one-line edit as long as nf still divides into the units that the floorplan asks for. The script stops with a message if it does not, if a device is in no row, if a transistor sits in an island whose body net is not its own, or if a net has a single connection. The make target then fails, since it checks the log for the script's last line and for the generator's "must be" messages.
+
+A table line may end in a Vt column, which is lvt when it is left out. The P booster's input pair MAP1/MAP2 is svt, the kit's plain nfet_01v8, and comes from the same generator.
 
 ## Floorplan
 
@@ -21,14 +23,14 @@ Rows are listed from the bottom (the pin edge) upwards.
 | pairs_n | isolated p-wells | MFN, MN1/MN2 as ABBA, MMN |
 | replicas_n_a, replicas_n_b | isolated p-wells | the N replica and reference quad over two rows |
 | pairs_p | own n-wells | MFP, MP1/MP2 as ABBA, MMP, MF1 |
-| replicas_p_a, replicas_p_b | own n-wells | the P replica and reference quad over two rows, then MNA and MFNA in a VDD well |
-| tails_a, tails_b | substrate | MNT with MTNM and MTFN over two rows, MNS1/MNS2, MFC3/MFC4 around MKP3, MRRT, MFNI, MVPS, MNC1/MNC2 |
+| replicas_p_a, replicas_p_b | own n-wells | the P replica and reference quad over two rows, then MNA and MFNA in a VDD well in the first row and the N booster's MAN1/MAN2 as ABBA, MANT, MANM1 and MANM2 in a VDD well in the second |
+| tails_a, tails_b | substrate | MNT with MTNM and MTFN over two rows, MNS1/MNS2, MFC3/MFC4 around MKP3, MRRT, MFNI, MVPS, MNC1/MNC2, then MANO1, MAND1, MAND2, MANO2 |
 | added_n | substrate | MTNA1 to MTNA4 with MTNMA and MNSH, MRT1/MRT2, MKNI, MKN1, MKN2, MVT, MADD |
 | followers_n | substrate | MNI/MRI as ABBA |
 | comparison_n | substrate | MPB with MPB2 and MPB4, MFPB, MFPD2, MCBA/MCBB, MCNA/MCNB, MVC, MPA, MFPA, MF2, MSN/MSP |
-| dividers_a, dividers_b | substrate | RSR2, RSR1, RVC, RDEG, then RST2, RST1, RPO |
+| dividers_a, dividers_b | substrate | RSR2, RSR1, RVC, RDEG and an island with MAP1/MAP2 as ABBA, MAPT, MAPM1, MAPM2, then RST2, RST1, RPO |
 | tails_p_a, tails_p_b | VDD | MPT with MTPM and MTFP over two rows, MRPT1/MRPT2, MRQT, MCCA/MCCB, MVCS, MFPI |
-| summing_p | VDD | MPS1/MPS2 and MPC1/MPC2, each as ABBA |
+| summing_p | VDD | MPS1/MPS2 and MPC1/MPC2, each as ABBA, then MAPO1, MAPD1, MAPD2, MAPO2 |
 | followers_p | VDD | MNB with MNB2, MNB3 and MNB4, MFNB, MFD2, MKN3 |
 | folding_a, folding_b | VDD | MFC1/MFC2 over two rows, MND/MNSC, MKPI, MKP1, MKP2 |
 | added_p | VDD | MTPA1 to MTPA4 with MTPMA and MPD, MVPD |
@@ -36,7 +38,7 @@ Rows are listed from the bottom (the pin edge) upwards.
 | comparison_p | VDD | MCTA/MCTB as ABBA |
 | capacitors | | CYN and CYP at the left edge, CINT as four 20.5 um units at the right edge |
 
-The input pairs sit next to the pins, which keeps INP and INN short.
+The input pairs sit next to the pins, which keeps INP and INN short. Each booster is drawn near its cascode. The P booster's loads share the summing_p well with MPC2, and its NMOS half is in dividers_a, the nearest substrate row with room. The N booster's NMOS half shares tails_b with MNC2, and its PMOS half is in replicas_p_b, two rows below.
 
 ## Matching
 
@@ -57,9 +59,11 @@ In a one-dimensional ABBA the centres of both devices fall on the same point of 
 | MNB, MNB2, MNB3, MNB4 | B B2 B3 B4 B2 B | half of MNB and MNB2 |
 | MPB, MPB2, MPB4 | B B2 B4 B2 B | half of MPB and MPB2 |
 | MNI/MRI, MPS1/MPS2, MPC1/MPC2, MNS1/MNS2, MNC1/MNC2, MFC3/MFC4 (around MKP3), MCTA/MCTB, MCCA/MCCB, MCBA/MCBB, MCNA/MCNB, MRPT1/MRPT2 | A B B A | half a device |
-| MRT1/MRT2, MSN/MSP | side by side | one finger |
+| MAP1/MAP2, MAN1/MAN2 | A B B A | one finger |
+| MAPO1, MAPD1, MAPD2, MAPO2 and MANO1, MAND1, MAND2, MANO2 | O1 D1 D2 O2 | whole devices |
+| MRT1/MRT2, MSN/MSP, MAPM1/MAPM2, MANM1/MANM2 | side by side | one finger |
 
-Every unit keeps the schematic's finger width W/nf, because the kit's models bin on finger width.
+Every unit keeps the schematic's finger width W/nf, because the kit's models bin on finger width. MPC1 and MPC2 keep their A B B A although MPC2 is shorter (L = 1 against 2), so its units are narrower than MPC1's. The boosters need less matching than the main groups, because a booster's offset only moves FT2 against FT1, or FB2 against FB1, by a few millivolts.
 
 ## Wells and bodies
 
@@ -87,29 +91,30 @@ All pins are m3 rectangles on the bottom edge, from y = -3 to -2 um, at the feet
 
 | Pin | x (um) | | Pin | x (um) |
 |---|---|---|---|---|
-| VRPH | 134.8 | | VSTEER | 168.4 |
-| VRPL | 135.6 | | X1 | 172.4 |
-| INN | 136.4 | | VFQ | 173.2 |
-| INP | 137.2 | | INT | 174.0 |
-| VDD | 147.2 | | VTAIL | 175.6 |
-| VBP | 150.0 | | VCP | 178.0 |
-| VBN | 150.8 | | VFN | 178.8 |
-| VSS | 153.6 | | Y1 | 180.4 |
-| VRNL | 157.2 | | VCN | 181.2 |
-| VRNH | 158.0 | | X2 | 182.8 |
-| | | | Y2 | 183.6 |
-| | | | INTG | 185.2 |
+| VRNH | 131.6 | | X1 | 167.6 |
+| VRNL | 132.4 | | VFQ | 169.2 |
+| INN | 133.2 | | INT | 170.0 |
+| INP | 134.0 | | VTAIL | 171.6 |
+| VRPH | 141.2 | | VFN | 174.0 |
+| VRPL | 142.0 | | VCN | 175.6 |
+| VDD | 148.0 | | X2 | 177.2 |
+| VBP | 149.2 | | Y1 | 178.0 |
+| VBN | 151.6 | | VCP | 178.8 |
+| VSS | 156.0 | | Y2 | 180.4 |
+| VSTEER | 165.2 | | INTG | 188.4 |
 
 ## Sign-off
 
-`signoff run signoff/core.toml` checks the cell alone: KLayout and Magic DRC, LVS against build/spice/core_lvs.spice, capacitance extraction, and the row gm_flatness_core on the extracted core at tt, ss_cold and ff_hot. In the CI run on a clean clone at commit 495a14f (2026-12-25, 16 min 13 s for the whole of CI on 8 cores) it took under 3 minutes, most of it the gm bench on the extracted netlist. `signoff extract signoff/core.toml core` writes build/extracted/core.spice in a few seconds while editing. The planted fault tests/faults/core_copied_drain.patch puts MCNB's drain on OA, and LVS must refuse it.
+`signoff run signoff/core.toml` checks the cell alone: KLayout and Magic DRC, LVS against build/spice/core_lvs.spice, capacitance extraction, and the row gm_flatness_core on the extracted core at tt, ss_cold and ff_hot. The figures below come from `signoff run signoff/core.toml` at commit 00a084c in a worktree, 2026-12-26, which ended in SIGNOFF PASS. With two cores on a shared machine it took 3 min 41 s, of which the gm bench on the extracted netlist took 204 s. `signoff extract signoff/core.toml core` writes build/extracted/core.spice in a few seconds while editing. The planted fault tests/faults/core_copied_drain.patch puts MCNB's drain on OA, and LVS must refuse it.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
-| LVS | 111 devices and 22 ports match |
-| Extracted wiring | 14,951 fF in all, most of it to VDD and VSS |
-| gm_flatness_core, at most 10 % | 1.46 % at tt, 1.84 % at ss_cold, 2.70 % at ff_hot (CI run at commit 495a14f) |
+| LVS | 129 devices and 22 ports match |
+| Extracted wiring | 15,670 fF in all, 73 % of it to VDD and VSS |
+| gm_flatness_core, at most 10 % | 1.00 % at tt, 3.08 % at ss_cold, 2.46 % at ff_hot |
 | Planted fault | caught by LVS (port INT lacks an nfet source/drain) |
 
-The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` on this layout, INP carries 230 fF, with gate tracks across both pair rows out to the monitors, INN 123 fF, INT 286 fF, X2 119 fF, Y2 63 fF and INTG 47 fF, with 22 fF between INP and INN.
+The gm bench simulates the extracted core with the output stage and bias of the same commit, in which the class-AB pair MAB1/MAB2 of output_stage was 40/0.5 and 3/1, not yet the 14/1 and 6/1 that MF1 and MF2 copy.
+
+The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` at the same commit, INP carries 229 fF, with gate tracks across both pair rows out to the monitors, INN 124 fF, INT 292 fF, X2 132 fF, Y2 61 fF and INTG 47 fF, with 21 fF between INP and INN. The booster outputs GP2 and GN2 carry 112 fF and 91 fF, small beside the gates of MPC2 (320 um2) and MNC2 (240 um2) that they drive.
