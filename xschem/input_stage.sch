@@ -77,7 +77,7 @@ Tail 176/8 carries 70 % of I0, long so that the quarter copies in the
 monitors match it. The loop adds the rest through TN.} -100 -500 0 0 0.2 0.2 {}
 T {Summing sources and cascodes} 520 -1240 0 0 0.3 0.3 {}
 T {Sources 400/5 at the branch current (24 uA at tt)
-in deep weak inversion, so VSD = VDD - FT (0.14 to 0.28 V)
+in deep weak inversion, so VSD = VDD - FT (0.14 to 0.22 V)
 keeps 50 mV over VDSAT. 2000 um2 a device for 1/f.
 Cascodes 320 wide for a low VDSAT under X2 at ff_hot.
 MPC1 stays at L = 2, since at L = 1 its VSD margin
@@ -148,7 +148,7 @@ N 1000 -730 1000 -700 {lab=Y1}
 C {devices/lab_pin.sym} 1000 -730 0 0 {name=l24 lab=Y1}
 T {Summing sinks and cascodes} 520 -720 0 0 0.3 0.3 {}
 T {Sinks 176/5 at 24 uA, 880 um2 for 1/f, with VDS = FB
-(0.15 to 0.22 V). Cascodes 120/2. The P pair's whole
+(0.15 to 0.20 V). Cascodes 120/2. The P pair's whole
 tail is taken back out of FB1 and FB2 in gm_loop, so
 the branch current holds over common mode.} 520 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -670 0 0 {name=MNC1 L=2 W=120 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -186,13 +186,13 @@ N 960 -500 1000 -500 {lab=VSS}
 N 1000 -500 1500 -500 {lab=VSS}
 C {devices/lab_pin.sym} 960 -500 0 0 {name=l32 lab=VSS}
 T {Booster of MPC2} 1680 -1240 0 0 0.3 0.3 {}
-T {FT1 and FT2 sit 0.14 to 0.28 V below VDD, so the inputs are NMOS.
+T {FT1 and FT2 sit 0.14 to 0.22 V below VDD, so the inputs are NMOS.
 Plain nfet_01v8 inputs with the body on VSS put SAP near 0.74 V at ss_cold
 and leave them about 0.2 V of VDS under the P diodes. An lvt pair would
 sit in triode there.
 The current-mirror OTA keeps the input drains on the diodes whatever
 GP2 must be, 0.79 V at ss_cold to 1.35 V at ff_hot. A five-transistor
-OTA left its inputs in triode at ff_hot.
+OTA left its inputs in triode at ss_cold.
 Tail 22/8 from VBN, about 2 uA at tt.
 MAPM1 and MAPM2 see the largest VDS difference from their diodes,
 and L = 4 holds the systematic offset to 2 to 9 mV.
@@ -287,14 +287,14 @@ N 1780 -700 2360 -700 {lab=VSS}
 N 2360 -700 2400 -700 {lab=VSS}
 C {devices/lab_pin.sym} 2400 -700 0 1 {name=l45 lab=VSS}
 T {Booster of MNC2} 1680 -640 0 0 0.3 0.3 {}
-T {FB1 and FB2 sit 0.15 to 0.22 V above VSS, so the inputs are PMOS,
+T {FB1 and FB2 sit 0.15 to 0.20 V above VSS, so the inputs are PMOS,
 with their bodies on VDD. GN2 sits near 0.68 V. A five-transistor OTA
-left its inputs in triode at ss_cold.
+left its inputs in triode at ff_hot.
 Tail 40/8 from VBP, about 2 uA at tt.
 MANM1 and MANM2 at L = 4 for the same offset as MAPM1 and MAPM2.
 The two boosters take 7.4 uA at tt. With them the worst open-loop
-gain over common mode and output level is 88 to 91 dB at tt,
-ss_cold and ff_hot.} 2520 -560 0 0 0.2 0.2 {}
+gain over common mode and output level is 88 to 91 dB on the
+schematic core at tt, ss_cold and ff_hot.} 2520 -560 0 0 0.2 0.2 {}
 N 1780 -560 2360 -560 {lab=VDD}
 N 2360 -560 2400 -560 {lab=VDD}
 C {devices/lab_pin.sym} 2400 -560 0 1 {name=l46 lab=VDD}
