@@ -28,10 +28,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one period to settle, two measured, 200 points a period at most; only the
-* measured nodes are kept
+* 20 us to settle from the operating point, then one period measured, 200
+* points a period at most; only the measured nodes are kept. Two periods
+* measured after a whole period of settling read within 0.001 dB of this, in
+* the nominal run and the 30 seeds at tt and ss_cold.
 save v(out) v(vref)
-tran 0.5u 300u 0 0.5u
+tran 0.5u 120u 0 0.5u
 wrdata thd.dat v(out) v(vref)
 .endc
 .end
