@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-LEAVES := input_stage gm_loop output_stage bias fb_string testmux
+LEAVES := input_stage gm_loop output_stage bias fb_string testmux subunity
 
 .PHONY: all netlists deps test function signoff results clean
 all: netlists
