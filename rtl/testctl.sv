@@ -1,9 +1,11 @@
-// Gain select and test control of the amplifier. G1 G0 drive the feedback
-// string's gates one-hot on GSEL, from gain 1 (00) to gain 8 (11). A test frame
-// of a 16-bit key and a 2-bit route is shifted in MSB first on SCK while CSN is
-// low, and CSN rising commits it only if exactly 18 bits came with the right key.
-// In test mode GSEL is forced to gain 1 and TSEL routes VSTEER or VTAIL to ATEST.
+// Gain select and test control of the amplifier. With G2 low, G1 G0 close one
+// fb_string tap on GSEL for gains 1 to 8. With G2 high, BYP opens, RFEN connects
+// RF and RSEL closes one RIN tap for gains -1/2 to -1/16. A 16-bit key and a
+// 2-bit route shifted in on SCK while CSN is low are committed on CSN rising only
+// if exactly 18 bits came with the right key, and test mode then forces gain 1 of
+// the first range while TSEL routes VSTEER or VTAIL to ATEST.
 module testctl (
+    input  logic       G2,
     input  logic       G1,
     input  logic       G0,
     input  logic       CSN,
@@ -11,7 +13,10 @@ module testctl (
     input  logic       SDI,
     input  logic       RSTN,
     output logic [3:0] GSEL,
-    output logic [1:0] TSEL
+    output logic [1:0] TSEL,
+    output logic       BYP,
+    output logic       RFEN,
+    output logic [3:0] RSEL
 );
 
   localparam logic [15:0] KEY = 16'hA35C;
@@ -66,17 +71,18 @@ module testctl (
 
   assign TSEL = route;
 
-  // gain decode, gain 1 in test mode
+  // gain decode, first range at gain 1 in test mode
   always_comb begin
+    GSEL = 4'b0000;
+    BYP = 1'b1;
+    RFEN = 1'b0;
+    RSEL = 4'b0000;
     if (route != ROUTE_OFF) GSEL = 4'b0001;
-    else begin
-      case ({G1, G0})
-        2'b00: GSEL = 4'b0001;
-        2'b01: GSEL = 4'b0010;
-        2'b10: GSEL = 4'b0100;
-        default: GSEL = 4'b1000;
-      endcase
-    end
+    else if (G2) begin
+      BYP = 1'b0;
+      RFEN = 1'b1;
+      RSEL = 4'b0001 << {G1, G0};
+    end else GSEL = 4'b0001 << {G1, G0};
   end
 
 endmodule

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 PORTS = {
-    "testctl": "G1 G0 CSN SCK SDI RSTN GSEL3 GSEL2 GSEL1 GSEL0 TSEL1 TSEL0 VDD VSS".split(),
+    "testctl": ("G2 G1 G0 CSN SCK SDI RSTN GSEL3 GSEL2 GSEL1 GSEL0 TSEL1 TSEL0 BYP RFEN "
+                "RSEL3 RSEL2 RSEL1 RSEL0 VDD VSS").split(),
 }
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"

@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "cells2spice.py"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORT_LINE = ".subckt testctl G1 G0 CSN SCK SDI RSTN GSEL3 GSEL2 GSEL1 GSEL0 TSEL1 TSEL0 VDD VSS"
+PORT_LINE = (".subckt testctl G2 G1 G0 CSN SCK SDI RSTN GSEL3 GSEL2 GSEL1 GSEL0 TSEL1 TSEL0 "
+             "BYP RFEN RSEL3 RSEL2 RSEL1 RSEL0 VDD VSS")
 
-HEADER = """module testctl(G1, G0, CSN, SCK, SDI, RSTN, GSEL, TSEL);
+HEADER = """module testctl(G2, G1, G0, CSN, SCK, SDI, RSTN, GSEL, TSEL, BYP, RFEN, RSEL);
+  input G2;
   input G1;
   wire G1;
   input G0;
@@ -27,10 +29,21 @@ HEADER = """module testctl(G1, G0, CSN, SCK, SDI, RSTN, GSEL, TSEL);
   wire [3:0] GSEL;
   output [1:0] TSEL;
   wire [1:0] TSEL;
+  output BYP;
+  output RFEN;
+  output [3:0] RSEL;
 """
 
 TIES = """  sky130_fd_sc_hd__conb_1 tie1 (.HI(spare1), .LO(TSEL[1]));
   sky130_fd_sc_hd__conb_1 tie0 (.HI(spare0), .LO(TSEL[0]));
+  wire spare_bypass, spare_feedback;
+  wire [3:0] spare_range;
+  sky130_fd_sc_hd__conb_1 tie_bypass (.HI(BYP), .LO(spare_bypass));
+  sky130_fd_sc_hd__conb_1 tie_feedback (.HI(spare_feedback), .LO(RFEN));
+  sky130_fd_sc_hd__conb_1 tie_range3 (.HI(spare_range[3]), .LO(RSEL[3]));
+  sky130_fd_sc_hd__conb_1 tie_range2 (.HI(spare_range[2]), .LO(RSEL[2]));
+  sky130_fd_sc_hd__conb_1 tie_range1 (.HI(spare_range[1]), .LO(RSEL[1]));
+  sky130_fd_sc_hd__conb_1 tie_range0 (.HI(spare_range[0]), .LO(RSEL[0]));
 """
 
 # one cell for every GSEL bit, with the pins in an order unlike the SPICE one
@@ -101,6 +114,12 @@ def test_pins_follow_spice_order(tmp_path):
     assert sorted(body_lines(text)) == [
         "Xtie0 VSS VSS VDD VDD spare0 TSEL0 sky130_fd_sc_hd__conb_1",
         "Xtie1 VSS VSS VDD VDD spare1 TSEL1 sky130_fd_sc_hd__conb_1",
+        "Xtie_bypass VSS VSS VDD VDD BYP spare_bypass sky130_fd_sc_hd__conb_1",
+        "Xtie_feedback VSS VSS VDD VDD spare_feedback RFEN sky130_fd_sc_hd__conb_1",
+        "Xtie_range0 VSS VSS VDD VDD spare_range0 RSEL0 sky130_fd_sc_hd__conb_1",
+        "Xtie_range1 VSS VSS VDD VDD spare_range1 RSEL1 sky130_fd_sc_hd__conb_1",
+        "Xtie_range2 VSS VSS VDD VDD spare_range2 RSEL2 sky130_fd_sc_hd__conb_1",
+        "Xtie_range3 VSS VSS VDD VDD spare_range3 RSEL3 sky130_fd_sc_hd__conb_1",
         "Xu0 G1 G0 VSS VSS VDD VDD GSEL0 sky130_fd_sc_hd__nor2_1",
         "Xu1 G1 G0 VSS VSS VDD VDD GSEL1 sky130_fd_sc_hd__nor2b_1",
         "Xu2 G0 G1 VSS VSS VDD VDD GSEL2 sky130_fd_sc_hd__nor2b_1",
@@ -312,7 +331,7 @@ def test_missing_cell_library_fails(tmp_path):
 
 
 def test_extra_port_fails(tmp_path):
-    verilog = HEADER.replace("GSEL, TSEL)", "GSEL, TSEL, TEST)").replace(
+    verilog = HEADER.replace("RSEL)", "RSEL, TEST)").replace(
         "  input RSTN;\n", "  input RSTN;\n  input TEST;\n")
     message = failure(tmp_path, verilog + DECODE + TIES + "endmodule\n")
     assert "TEST" in message and "port line" in message
