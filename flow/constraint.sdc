@@ -12,18 +12,23 @@ create_clock -name csn -period 100 -waveform {25 75} [get_ports CSN]
 # inputs
 set_input_delay -clock sck -clock_fall -max 10 [get_ports SDI]
 set_input_delay -clock sck -clock_fall -min 0 [get_ports SDI]
-set_input_transition 1 [get_ports {SCK CSN SDI RSTN G1 G0}]
+set_input_transition 1 [get_ports {SCK CSN SDI RSTN G2 G1 G0}]
 
 # RSTN is released only while the port is idle (CSN high, SCK low), so no
 # flip-flop is clocked near its edge and it needs no recovery or removal check.
 set_false_path -from [get_ports RSTN]
 
 # outputs
-# GSEL and TSEL are static gate drives of the analog switches, so they get a
-# load and no output delay: gate capacitance of the string's and the test
-# mux's largest switches.
+# GSEL, TSEL, BYP, RFEN and RSEL are static gate drives of the analog
+# switches, so they get a load and no output delay: gate capacitance of the
+# string's and the test mux's largest switches. subunity has no circuit yet.
+# BYP drives the two series gates of the bypass T-switch, each of half a gain
+# gate's resistance, so it gets four times the GSEL load, and RFEN and RSEL get
+# the GSEL load until that leaf sizes their gates.
 set_load 0.05 [get_ports {GSEL[*]}]
 set_load 0.3 [get_ports {TSEL[*]}]
+set_load 0.2 [get_ports BYP]
+set_load 0.05 [get_ports {RFEN RSEL[*]}]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
