@@ -1,29 +1,39 @@
 # testctl
 
-testctl is the small digital block of the amplifier. It turns the gain code on G1 G0 into the one-hot GSEL lines of the feedback string, and it holds the test mode that production test sets through a three-wire serial port. In test mode the gain is forced to 1 and TSEL connects VSTEER or VTAIL to ATEST through the test mux. The RTL is rtl/testctl.sv, synthesised onto sky130_fd_sc_hd cells by syn/testctl.ys and converted to SPICE for the transistor benches by scripts/cells2spice.py. Synthesis puts a clkbuf_4 on SCK and on CSN, in place of the flow's clock trees, so that the flip-flops in the transistor benches see sharp clock edges ("Counter missing counts in the test-mode bench at ff_hot").
+testctl is the small digital block of the amplifier. It turns the gain code on G2 G1 G0 into the gate drives of both gain ranges. The one-hot GSEL lines pick the feedback string's tap for gains 1 to 8, and BYP, RFEN and the one-hot RSEL lines set subunity's gates for gains -1/2 to -1/16. It also holds the test mode that production test sets through a three-wire serial port. In test mode the gain is forced to 1 in the first range and TSEL connects VSTEER or VTAIL to ATEST through the test mux. The RTL is rtl/testctl.sv, synthesised onto sky130_fd_sc_hd cells by syn/testctl.ys and converted to SPICE for the transistor benches by scripts/cells2spice.py. Synthesis puts a clkbuf_4 on SCK and on CSN, in place of the flow's clock trees, so that the flip-flops in the transistor benches see sharp clock edges ("Counter missing counts in the test-mode bench at ff_hot").
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| G1, G0 | in | gain code, 00 is gain 1 and 11 is gain 8 |
+| G2 | in | gain range, 0 for gains 1 to 8 and 1 for gains -1/2 to -1/16 |
+| G1, G0 | in | gain within the range |
 | CSN | in | frame select, active low |
 | SCK | in | serial clock, data taken on the rising edge |
 | SDI | in | serial data, MSB first |
 | RSTN | in | asynchronous reset of the test logic, active low |
 | GSEL3..GSEL0 | out | one-hot gain select, GSEL0 for gain 1 |
 | TSEL1, TSEL0 | out | test mux select, TSEL0 routes VSTEER and TSEL1 routes VTAIL |
+| BYP | out | bypass gate, high joins INA to INP |
+| RFEN | out | RF gate, high connects RF from OUT to INN |
+| RSEL3..RSEL0 | out | one-hot RIN tap select, RSEL0 for gain -1/2 |
+
+The SPICE subcircuit has the pins in this order, with bus bits MSB first and VDD and VSS last.
 
 ## Normal operation
 
-Out of test mode GSEL follows G1 G0 with no clock, and TSEL is 00, so the test mux is off.
+Out of test mode the gain outputs follow G2 G1 G0 with no clock, and TSEL is 00, so the test mux is off. In the first range the bypass joins INA to INP and one fb_string tap closes. In the second range every fb_string tap is open, the bypass is open, RF closes from OUT to INN and one RIN tap connects INP to INN.
 
-| G1 G0 | Gain | GSEL3..GSEL0 |
-|---|---|---|
-| 00 | 1 | 0001 |
-| 01 | 2 | 0010 |
-| 10 | 4 | 0100 |
-| 11 | 8 | 1000 |
+| G2 G1 G0 | Gain | GSEL3..GSEL0 | BYP | RFEN | RSEL3..RSEL0 |
+|---|---|---|---|---|---|
+| 000 | 1 | 0001 | 1 | 0 | 0000 |
+| 001 | 2 | 0010 | 1 | 0 | 0000 |
+| 010 | 4 | 0100 | 1 | 0 | 0000 |
+| 011 | 8 | 1000 | 1 | 0 | 0000 |
+| 100 | -1/2 | 0000 | 0 | 1 | 0001 |
+| 101 | -1/4 | 0000 | 0 | 1 | 0010 |
+| 110 | -1/8 | 0000 | 0 | 1 | 0100 |
+| 111 | -1/16 | 0000 | 0 | 1 | 1000 |
 
 ## Serial frames
 
@@ -34,12 +44,14 @@ A frame is sent with CSN low. SDI is taken on every rising edge of SCK, MSB firs
 | 1 to 16 | key, 0xA35C, MSB first |
 | 17, 18 | route |
 
-| Route | Effect | TSEL1 TSEL0 | GSEL |
+| Route | Effect | TSEL1 TSEL0 | Gain outputs |
 |---|---|---|---|
-| 00 | leave test mode | 00 | from G1 G0 |
+| 00 | leave test mode | 00 | from G2 G1 G0 |
 | 01 | VSTEER to ATEST | 01 | gain 1 |
 | 10 | VTAIL to ATEST | 10 | gain 1 |
 | 11 | reserved, ignored | unchanged | unchanged |
+
+Test mode sets the outputs of gain 1 in the first range (GSEL 0001, BYP 1, RFEN 0, RSEL 0000) whatever G2 G1 G0 say, so that the common-mode sweep of the test reaches the input pairs and shows the steering transition.
 
 For example, routing VSTEER sends 1010 0011 0101 1100 01 (0x28D71 as an 18-bit word), and leaving test mode sends 1010 0011 0101 1100 00.
 
@@ -66,16 +78,18 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 
 ## Verification
 
-`make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every gain code, RSTN in test mode, and 400 random frames from a fixed seed. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/frame_check_off_by_one.patch) sets the frame flag on the 19th bit in place of the 18th, so that 18-bit frames never commit and 19-bit ones do, and the logic bench must fail on it.
+`make logic` runs the Icarus testbench (tests/testctl_tb.sv) and the reset test (tests/testctl_reset_tb.sv) on the RTL and on the synthesised netlist with the kit's Verilog models. The testbench checks the outputs against a reference model of the frame rules after every frame and before every SCK rising edge. It covers frames of 17, 18, 19, 36 and 50 bits, wrong keys, every route in and out of test mode, frames split by CSN, SCK edges with CSN high, every code of G2 G1 G0 in and out of test mode, codes stepping through their values while frames arrive, RSTN in test mode, and 400 random frames with random codes from a fixed seed. Rejected frames are sent in both ranges and in test mode, and each must also leave every output as it was when CSN fell. The reset test starts with unknown flip-flops, pulls RSTN low after time zero and counts unknown output bits over every code. In the sign-off run this is the logic bench, which also checks that the testctl of the transistor benches is the conversion of the netlist it simulated. A planted fault (tests/faults/frame_check_off_by_one.patch) sets the frame flag on the 19th bit in place of the 18th, so that 18-bit frames never commit and 19-bit ones do, and the logic bench must fail on it.
 
-`make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it. Its synthesis is the stock script with one change (flow/synth.tcl): ABC is named through scripts/abc_fresh.sh, so that Yosys starts it afresh with a script file for each call. Yosys otherwise keeps one ABC process and waits on a pipe for its prompt, and in a CI run under full load both waited on each other until the bench timed out after 30 minutes. syn/testctl.ys does the same.
+`make flow` runs the stock OpenROAD flow (flow/run.sh) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, derates of 0.95 and 1.05, and a hold margin of 0.1 ns. Until subunity is drawn, the constraints load BYP with four times a GSEL line's 0.05 pF, for the two series gates of its T-switch, each twice as wide as a gain gate, and RFEN and RSEL with 0.05 pF each. It prints the routing DRC errors, antenna violations and design-rule violations, and the worst setup and hold slack over both corners, from the flow's report and from flow/corners.tcl on the routed design with its parasitics. The flow's own LVS target fails as installed, so LVS of the logic is not taken from it. Its synthesis is the stock script with one change (flow/synth.tcl): ABC is named through scripts/abc_fresh.sh, so that Yosys starts it afresh with a script file for each call. Yosys otherwise keeps one ABC process and waits on a pipe for its prompt, and in a CI run under full load both waited on each other until the bench timed out after 30 minutes. syn/testctl.ys does the same.
 
-| Figure | Value | Corner |
-|---|---|---|
-| logic.failures | 0 | |
-| logic.unknown_outputs | 0 | |
-| flow.violations | 0 | |
-| flow.setup_slack_ns | 14.24 ns | slow |
-| flow.hold_slack_ns | 0.21 ns | flow report |
+| Figure | Value | Where | Run |
+|---|---|---|---|
+| cells after synthesis | 65, of which 25 flip-flops | syn/testctl.ys | `make netlists` |
+| logic.failures | 0 | RTL and netlist | `make logic` |
+| logic.unknown_outputs | 0 | RTL and netlist | `make logic` |
+| flow.violations | 0 | | `make flow` |
+| flow.setup_slack_ns | 13.99 ns | slow, 14.55 ns at fast | `make flow` |
+| flow.hold_slack_ns | 0.21 ns | fast and the flow report, 0.70 ns at slow | `make flow` |
+| routed instances | 123 | | `make flow` |
 
-The figures come from `.ci/run` on a clean clone at commit bb011f5 on 2026-12-25, whose sign-off run the README's table names. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
+The three commands ran one after the other, with no uncommitted change, at commit 5fc67c6 on 2026-12-26, from 02:22 to 02:30 UTC. The routed instances are the 25 flip-flops, 39 logic cells, 18 repair buffers, 9 clock buffers, one clock inverter and 31 tap cells. The README's table still gives the sign-off run at commit bb011f5, which predates G2. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
