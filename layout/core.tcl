@@ -16,19 +16,19 @@ pfet MPT      288   8     24   TP     VBP    VDD    VDD
 pfet MPS1     400   5     20   FT1    X1     VDD    VDD
 pfet MPS2     400   5     20   FT2    X1     VDD    VDD
 pfet MPC1     320   2     16   X1     VCP    FT1    VDD
-pfet MPC2     320   1     16   X2     GP2    FT2    VDD
+pfet MPC2     240   1     16   X2     GP2    FT2    VDD
 pfet MF1      14    1     2    Y1     VFQ    X1     X1
 nfet MF2      6     1     1    X1     VFN    Y1     VSS
 nfet MNS1     176   5     16   FB1    VBN    VSS    VSS
 nfet MNS2     176   5     16   FB2    VBN    VSS    VSS
 nfet MNC1     120   2     6    Y1     VCN    FB1    VSS
-nfet MNC2     120   2     6    Y2     GN2    FB2    VSS
+nfet MNC2     120   1     6    Y2     GN2    FB2    VSS
 
 # booster of MPC2
 #    name      W     L    nf   D      G      S      B      Vt
-nfet MAP1     10    1     2    DPA    FT1    SAP    VSS    svt
-nfet MAP2     10    1     2    DPB    FT2    SAP    VSS    svt
-nfet MAPT     22    8     2    SAP    VBN    VSS    VSS
+nfet MAP1     2     1     2    DPA    FT1    SAP    VSS    svt
+nfet MAP2     2     1     2    DPB    FT2    SAP    VSS    svt
+nfet MAPT     44    8     4    SAP    VBN    VSS    VSS
 pfet MAPD1    4     1     1    DPA    DPA    VDD    VDD
 pfet MAPD2    4     1     1    DPB    DPB    VDD    VDD
 pfet MAPO1    4     1     1    GP2    DPA    VDD    VDD
@@ -37,9 +37,9 @@ nfet MAPM1    1     4     1    DPC    DPC    VSS    VSS
 nfet MAPM2    1     4     1    GP2    DPC    VSS    VSS
 
 # booster of MNC2
-pfet MAN1     20    1     2    DNA    FB1    SAN    VDD
-pfet MAN2     20    1     2    DNB    FB2    SAN    VDD
-pfet MANT     40    8     4    SAN    VBP    VDD    VDD
+pfet MAN1     4     1     2    DNA    FB1    SAN    VDD
+pfet MAN2     4     1     2    DNB    FB2    SAN    VDD
+pfet MANT     80    8     8    SAN    VBP    VDD    VDD
 nfet MAND1    2     1     1    DNA    DNA    VSS    VSS
 nfet MAND2    2     1     1    DNB    DNB    VSS    VSS
 nfet MANO1    2     1     1    GN2    DNA    VSS    VSS

@@ -79,11 +79,12 @@ T {Summing sources and cascodes} 520 -1240 0 0 0.3 0.3 {}
 T {Sources 400/5 at the branch current (24 uA at tt)
 in deep weak inversion, so VSD = VDD - FT (0.14 to 0.22 V)
 keeps 50 mV over VDSAT. 2000 um2 a device for 1/f.
-Cascodes 320 wide for a low VDSAT under X2 at ff_hot.
-MPC1 stays at L = 2, since at L = 1 its VSD margin
-falls to 31 mV at ff_hot. MPC2 at L = 1 keeps the gate
-load of its booster low. At L = 2 the booster's
-unity-gain frequency fell to 2.5 to 3.5 MHz.} 520 -1200 0 0 0.2 0.2 {}
+MPC1 320/2, wide for a low VDSAT under X1 at ff_hot;
+at L = 1 its VSD margin falls to 31 mV there.
+MPC2 240/1 keeps the gate load of its booster low:
+at 320/2 the booster's unity-gain frequency fell to
+2.5 to 3.5 MHz and its slew after a full-scale step
+slowed the settling at ss_cold by a third.} 520 -1200 0 0 0.2 0.2 {}
 N 960 -1120 1000 -1120 {lab=VDD}
 N 1000 -1120 1500 -1120 {lab=VDD}
 C {devices/lab_pin.sym} 960 -1120 0 0 {name=l13 lab=VDD}
@@ -115,7 +116,7 @@ N 960 -950 930 -950 {lab=VCP}
 C {devices/lab_pin.sym} 930 -950 0 0 {name=l17 lab=VCP}
 N 1000 -950 1100 -950 {lab=VDD}
 C {devices/lab_pin.sym} 1100 -950 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -950 0 1 {name=MPC2 L=1 W=320 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 -950 0 1 {name=MPC2 L=1 W=240 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1500 -950 1400 -950 {lab=VDD}
 C {devices/lab_pin.sym} 1400 -950 0 0 {name=l19 lab=VDD}
 N 1500 -920 1500 -880 {lab=X2}
@@ -162,7 +163,7 @@ N 1000 -610 960 -610 {lab=FB1}
 C {devices/lab_pin.sym} 960 -610 0 0 {name=l27 lab=FB1}
 N 1500 -700 1500 -740 {lab=Y2}
 C {devices/lab_pin.sym} 1500 -740 0 1 {name=l28 lab=Y2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -670 0 1 {name=MNC2 L=2 W=120 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -670 0 1 {name=MNC2 L=1 W=120 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 1500 -670 1400 -670 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -670 0 0 {name=l29 lab=VSS}
 N 1500 -640 1500 -610 {lab=FB2}
@@ -193,12 +194,13 @@ sit in triode there.
 The current-mirror OTA keeps the input drains on the diodes whatever
 GP2 must be, 0.79 V at ss_cold to 1.35 V at ff_hot. A five-transistor
 OTA left its inputs in triode at ss_cold.
-Tail 22/8 from VBN, about 2 uA at tt.
+Tail 44/8 from VBN, about 4 uA at tt. The inputs are small (2/1) so
+that 4 uA slews GP2 back quickly after a full-scale step while the
+unity-gain frequency stays at 7.9 to 10 MHz, above the main loop's
+closed-loop bandwidth at gain 1 (2.8 to 4 MHz) and below its output
+pole (16 MHz at ss_cold, from gm of the output pair over 10 pF).
 MAPM1 and MAPM2 see the largest VDS difference from their diodes,
-and L = 4 holds the systematic offset to 2 to 9 mV.
-DC gain 33 to 35 dB, unity gain at 4.4 to 6.9 MHz. That is above the
-main loop's closed-loop bandwidth at gain 1 (2.8 to 4 MHz) and below
-its output pole, which is well above 10 MHz.} 2520 -1200 0 0 0.2 0.2 {}
+and L = 4 holds the systematic offset to 1 to 8 mV. DC gain 25 to 34 dB.} 2520 -1200 0 0 0.2 0.2 {}
 N 1780 -1120 1920 -1120 {lab=VDD}
 N 1920 -1120 2220 -1120 {lab=VDD}
 N 2220 -1120 2360 -1120 {lab=VDD}
@@ -238,8 +240,8 @@ N 2290 -1000 2220 -1000 {lab=DPB}
 C {devices/lab_wire.sym} 2230 -1000 0 1 {name=l35 lab=DPB}
 N 2220 -1020 2220 -1000 {lab=DPB}
 N 2220 -1000 2220 -970 {lab=DPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -940 0 0 {name=MAP1 L=1 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -940 0 1 {name=MAP2 L=1 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -940 0 0 {name=MAP1 L=1 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -940 0 1 {name=MAP2 L=1 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1880 -940 1850 -940 {lab=FT1}
 C {devices/lab_pin.sym} 1850 -940 0 0 {name=l36 lab=FT1}
 N 2260 -940 2290 -940 {lab=FT2}
@@ -254,7 +256,7 @@ N 1920 -890 2070 -890 {lab=SAP}
 N 2070 -890 2220 -890 {lab=SAP}
 C {devices/lab_wire.sym} 2050 -890 0 0 {name=l40 lab=SAP}
 N 2070 -890 2070 -870 {lab=SAP}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -840 0 0 {name=MAPT L=8 W=22 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -840 0 0 {name=MAPT L=8 W=44 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2070 -840 2090 -840 {lab=VSS}
 N 2090 -840 2090 -810 {lab=VSS}
 N 2090 -810 2070 -810 {lab=VSS}
@@ -290,11 +292,15 @@ T {Booster of MNC2} 1680 -640 0 0 0.3 0.3 {}
 T {FB1 and FB2 sit 0.15 to 0.20 V above VSS, so the inputs are PMOS,
 with their bodies on VDD. GN2 sits near 0.68 V. A five-transistor OTA
 left its inputs in triode at ff_hot.
-Tail 40/8 from VBP, about 2 uA at tt.
+Tail 80/8 from VBP, about 3.4 uA at tt, and small inputs (4/1) for
+slew, as for MPC2's booster. MNC2 is 120/1 for the same reason.
+Unity gain at 11 to 15 MHz with 52 degrees of margin, DC gain 32 dB.
 MANM1 and MANM2 at L = 4 for the same offset as MAPM1 and MAPM2.
-The two boosters take 7.4 uA at tt. With them the worst open-loop
-gain over common mode and output level is 88 to 91 dB on the
-schematic core at tt, ss_cold and ff_hot.} 2520 -560 0 0 0.2 0.2 {}
+The two boosters take about 15 uA at tt, of the 16 uA they may have.
+The new class-AB pair of the output stage idles at 71 uA where the old
+one took 80, which pays for them, so the constant-gm loop keeps its overhead.
+With them the worst open-loop gain over common mode and output level
+is 85 to 89 dB on the schematic core at tt, ss_cold and ff_hot.} 2520 -560 0 0 0.2 0.2 {}
 N 1780 -560 2360 -560 {lab=VDD}
 N 2360 -560 2400 -560 {lab=VDD}
 C {devices/lab_pin.sym} 2400 -560 0 1 {name=l46 lab=VDD}
@@ -315,7 +321,7 @@ N 2290 -500 2290 -460 {lab=DNC}
 N 2290 -460 2360 -460 {lab=DNC}
 N 2360 -470 2360 -460 {lab=DNC}
 N 2360 -460 2360 -240 {lab=DNC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -400 0 0 {name=MANT L=8 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -400 0 0 {name=MANT L=8 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2070 -400 2090 -400 {lab=VDD}
 N 2090 -400 2090 -430 {lab=VDD}
 N 2090 -430 2070 -430 {lab=VDD}
@@ -329,8 +335,8 @@ N 2070 -350 2220 -350 {lab=SAN}
 C {devices/lab_wire.sym} 2050 -350 0 0 {name=l50 lab=SAN}
 N 1920 -350 1920 -330 {lab=SAN}
 N 2220 -350 2220 -330 {lab=SAN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=MAN1 L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 1 {name=MAN2 L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=MAN1 L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -300 0 1 {name=MAN2 L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1920 -300 2020 -300 {lab=VDD}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l51 lab=VDD}
 N 2220 -300 2120 -300 {lab=VDD}
