@@ -63,6 +63,7 @@ RINP INS INP 1k
 VG1 G1S 0 pwl(0 0 110u 0 110.01u {vdd} 190u {vdd} 190.01u 0)
 VG0 G0S 0 pwl(0 0 70u 0 70.01u {vdd} 110u {vdd} 110.01u 0 150u 0 150.01u {vdd} 190u {vdd} 190.01u 0)
 RG1 G1S G1 100
+RG2 G2 0 100
 RG0 G0S G0 100
 
 * serial port idle
@@ -71,7 +72,7 @@ RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

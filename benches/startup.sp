@@ -14,13 +14,14 @@ RVREF VREFS VREF 100
 VIN INS 0 {vdd/2 + 0.05}
 RINP INS INP 1k
 RG1 G1 0 100
+RG2 G2 0 100
 RG0 G0 0 100
 VCSN CSNS 0 {vdd}
 RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

@@ -13,6 +13,7 @@ RVREF VREFS VREF 100
 VG1 G1S 0 pwl(0 0 10u {vdd})
 VG0 G0S 0 pwl(0 0 10u {vdd})
 RG1 G1S G1 100
+RG2 G2 0 100
 RG0 G0S G0 100
 
 * input: 50 mV above VREF while a wrong key (26 us) and a 19-bit frame (29 us)
@@ -121,7 +122,7 @@ VSDI SDIS 0 pwl(
 RSDI SDIS SDI 100
 * end of serial frames
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

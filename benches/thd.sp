@@ -8,6 +8,7 @@ RVREF VREFS VREF 100
 VIN INS 0 sin({vdd/2} 0.65 10k)
 RINP INS INP 1k
 RG1 G1 0 100
+RG2 G2 0 100
 RG0 G0 0 100
 VCSN CSNS 0 {vdd}
 RCSN CSNS CSN 100
@@ -18,7 +19,7 @@ RSDI SDI 0 100
 VRST RSTS 0 0
 RRST RSTS RSTN 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

@@ -4,7 +4,7 @@
 import argparse
 from pathlib import Path
 
-LEFT = ["INP", "VREF", "G1", "G0", "CSN", "SCK", "SDI", "RSTN"]
+LEFT = ["INP", "VREF", "G1", "G0", "CSN", "SCK", "SDI", "RSTN", "G2"]
 RIGHT = {"OUT": -30, "ATEST": 30}
 DIRECTIONS = {"VDD": "inout", "VSS": "inout", "OUT": "out", "ATEST": "inout"}
 

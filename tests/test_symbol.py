@@ -15,7 +15,7 @@ import top_symbol  # noqa: E402
 PLACED = {
     "VDD": "VDDA", "VSS": "VSSA", "INP": "SIG", "VREF": "MID", "OUT": "ADC_IN",
     "G1": "GAIN_MSB", "G0": "GAIN_LSB", "CSN": "TEST_CSN", "SCK": "TEST_SCK",
-    "SDI": "TEST_SDI", "RSTN": "POR_N", "ATEST": "PAD_ATEST",
+    "SDI": "TEST_SDI", "RSTN": "POR_N", "ATEST": "PAD_ATEST", "G2": "GAIN_RANGE",
 }
 
 

@@ -35,6 +35,8 @@ L 4 -120 70 -100 70 {}
 T {RSTN} -95 64 0 0 0.15 0.15 {}
 L 4 100 30 120 30 {}
 T {ATEST} 95 24 0 1 0.15 0.15 {}
+L 4 -120 90 -100 90 {}
+T {G2} -95 84 0 0 0.15 0.15 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 B 5 -122.5 -72.5 -117.5 -67.5 {name=INP dir=in}
@@ -47,5 +49,6 @@ B 5 -122.5 27.5 -117.5 32.5 {name=SCK dir=in}
 B 5 -122.5 47.5 -117.5 52.5 {name=SDI dir=in}
 B 5 -122.5 67.5 -117.5 72.5 {name=RSTN dir=in}
 B 5 117.5 27.5 122.5 32.5 {name=ATEST dir=inout}
+B 5 -122.5 87.5 -117.5 92.5 {name=G2 dir=in}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
 T {@name} 100 -120 0 1 0.2 0.2 {}

@@ -11,6 +11,7 @@ RINP INS INP 1k noisy=0
 VG1 G1S 0 {vdd}
 VG0 G0S 0 {vdd}
 RG1 G1S G1 100
+RG2 G2 0 100
 RG0 G0S G0 100
 
 * An operating point has no supply ramp, so reset is held asserted: that
@@ -21,7 +22,7 @@ RSCK SCK 0 100
 RSDI SDI 0 100
 RRST RSTN 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

@@ -24,6 +24,7 @@ RINP INS INP 1k
 * gain 1, then gain 8 from 135 us
 VG G1S 0 pwl(0 0 135u 0 135.01u {vdd})
 RG1 G1S G1 100
+RG2 G2 0 100
 RG0 G1S G0 100
 
 * serial port idle
@@ -32,7 +33,7 @@ RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

@@ -15,6 +15,7 @@ RINP INS INP 1k
 VG1 G1S 0 {gcode >= 2 ? vdd : 0}
 VG0 G0S 0 {(gcode == 1 || gcode == 3) ? vdd : 0}
 RG1 G1S G1 100
+RG2 G2 0 100
 RG0 G0S G0 100
 
 * An operating point has no supply ramp, so reset is held asserted: that
@@ -25,7 +26,7 @@ RSCK SCK 0 100
 RSDI SDI 0 100
 RRST RSTN 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p

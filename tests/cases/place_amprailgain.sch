@@ -18,3 +18,4 @@ C {devices/lab_pin.sym} 120 -30 0 1 {name=l9 lab=ADC_IN}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l10 lab=PAD_ATEST}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l12 lab=VSSA}
+C {devices/lab_pin.sym} -120 90 0 0 {name=l13 lab=GAIN_RANGE}
