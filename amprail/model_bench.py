@@ -16,7 +16,7 @@ from amprail import model_fit
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "amprailgain.osdi"
 DECKS = ROOT / "benches" / "model"
-PINS = "VDD VSS INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST"
+PINS = "VDD VSS INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2"
 LEVELS = ("low", "mid", "high")
 SWING = 0.65
 LOG_FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|simulation\(s\) aborted", re.I)
@@ -176,6 +176,38 @@ def passives_deck(branches):
     return "\n".join(lines)
 
 
+def subunity_deck():
+    """RF with its gate and capacitor, the bypass and the VREF gate of subunity."""
+    return "\n".join([
+        "* subunity: RF path and its capacitor in the second range, bypass and VREF gate",
+        ".include header.spice", ".include cells.spice", "",
+        "VDD VDD 0 {vdd}", "VREF VREF 0 {vdd/2}", "",
+        "* second range at -1/2, OUT 0.1 V above VREF, INN held at VREF",
+        "VOUTA OUTA 0 dc {vdd/2 + 0.1} ac 1", "VINNA INNA VREF dc 0",
+        "RBA BYPA 0 100", "RFA VDD RFENA 100", "RS3A RS3A 0 100", "RS2A RS2A 0 100",
+        "RS1A RS1A 0 100", "RS0A VDD RS0A 100", "VINPA INPA VREF dc 0",
+        "Xranged INPA VREF INAA INNA OUTA BYPA RFENA RS3A RS2A RS1A RS0A VDD 0 subunity", "",
+        "* first range, INP 50 mV above INA, INA held at VREF",
+        "VINPB INPB 0 {vdd/2 + 0.05}", "VINAB INAB VREF dc 0",
+        "RBB VDD BYPB 100", "RFB RFENB 0 100", "RS3B RS3B 0 100", "RS2B RS2B 0 100",
+        "RS1B RS1B 0 100", "RS0B RS0B 0 100",
+        "Xbypass INPB VREF INAB INNB OUTB BYPB RFENB RS3B RS2B RS1B RS0B VDD 0 subunity",
+        "VOUTB OUTB VREF dc 0", "VINNB INNB INPB dc 0", "",
+        "* second range again, INA 10 mV above VREF through its gate",
+        "VINAC INAC 0 {vdd/2 + 0.01}",
+        "RBC BYPC 0 100", "RFC VDD RFENC 100", "RS3C RS3C 0 100", "RS2C RS2C 0 100",
+        "RS1C RS1C 0 100", "RS0C VDD RS0C 100", "VINPC INPC VREF dc 0", "VOUTC OUTC VREF dc 0",
+        "VINNC INNC VREF dc 0",
+        "Xgate INPC VREF INAC INNC OUTC BYPC RFENC RS3C RS2C RS1C RS0C VDD 0 subunity", "",
+        ".control", "set num_threads=1", "op",
+        "let rf = 0.1/abs(i(vinna))", 'echo "rf_path = $&rf"',
+        "let bypass = 0.05/abs(i(vinab))", 'echo "bypass_resistance = $&bypass"',
+        "let gate = 0.01/abs(i(vinac))", 'echo "vref_gate_resistance = $&gate"',
+        "ac lin 1 100k 100k",
+        "let cf = abs(imag(i(vinna)))/(2*pi*100k)", 'echo "rf_capacitance = $&cf"',
+        ".endc", ".end", ""])
+
+
 # fit
 
 def read_gm(text):
@@ -225,6 +257,16 @@ def fit(folder, header, netlist, vdd, temp):
     parameters["rstring"] = (rstring, "Ohm", "schematic, fb_string from OUT to VREF")
     rgate = echoed(text, "tap_resistance") - rstring * (1 / 8) * (7 / 8)
     parameters["rgate"] = (max(rgate, 0.0), "Ohm", "schematic, fb_string gain-8 gate at VREF")
+
+    # range below unity, schematic
+    text = run_deck(folder / "subunity", subunity_deck(), files)
+    parameters["rf"] = (echoed(text, "rf_path"), "Ohm", "schematic, subunity RF with its gate at -1/2")
+    parameters["cf"] = (echoed(text, "rf_capacitance"), "F",
+                        "schematic, subunity capacitance from OUT to INN at -1/2, at 100 kHz")
+    parameters["rbypass"] = (echoed(text, "bypass_resistance"), "Ohm",
+                             "schematic, subunity bypass from INP to INA at VREF")
+    parameters["rvref"] = (echoed(text, "vref_gate_resistance"), "Ohm",
+                           "schematic, subunity gate from INA to VREF")
 
     # output stage and first stage, amp with the extracted core at VREF
     text = run_deck(folder / "openloop", DECKS / "openloop.sp", files)

@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST);
-  inout VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST;
-  electrical VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST;
-  electrical inn, fold, x, z, en;
+module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST, G2);
+  inout VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST, G2;
+  electrical VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST, G2;
+  electrical ina, inn, fold, x, z, en;
 
   // input stage
   parameter real gm0 = 450e-6 from (0:inf);
@@ -49,28 +49,48 @@ module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST)
   parameter real rgate = 500.0 from [0:inf);
   parameter real vlogic = 0.05 from (0:inf);
 
+  // range below unity: RF with its gate and capacitor, RIN at 2 to 16 RF,
+  // the bypass from INP to INA and the gate that holds INA at VREF
+  parameter real rf = 57.5e3 from (0:inf);
+  parameter real cf = 2.5e-12 from [0:inf);
+  parameter real rbypass = 300.0 from (0:inf);
+  parameter real rvref = 200.0 from (0:inf);
+
   // test pins are open
   parameter real gleak = 1e-12 from (0:inf);
 
   real vmid, vcm, xcm, gm, vd, share, i1;
-  real sel1, sel0, beta, vtap, rtap;
+  real sel2, sel1, sel0, beta, vtap, rtap, rin;
   real drive, both, isrc, isnk, hsrc, hsnk;
 
   analog begin
     vmid = 0.5 * (V(VDD) + V(VSS));
 
     // gain code, read against VDD/2
+    sel2 = 0.5 * (1.0 + tanh((V(G2) - vmid) / vlogic));
     sel1 = 0.5 * (1.0 + tanh((V(G1) - vmid) / vlogic));
     sel0 = 0.5 * (1.0 + tanh((V(G0) - vmid) / vlogic));
     beta = exp(-`M_LN2 * (sel0 + 2.0 * sel1));
 
-    // string from OUT to VREF, Thevenin source at the selected tap
+    // string from OUT to VREF, Thevenin source at the selected tap; every
+    // tap is open in the second range
     vtap = V(VREF) + beta * V(OUT, VREF);
     rtap = rstring * beta * (1.0 - beta) + rgate;
     I(OUT, VREF) <+ V(OUT, VREF) / rstring;
-    I(inn, VSS) <+ (V(inn) - vtap) / rtap;
+    I(inn, VSS) <+ (1.0 - sel2) * (V(inn) - vtap) / rtap;
     I(inn, VSS) <+ cin * ddt(V(inn, VSS));
-    I(INP, VSS) <+ cin * ddt(V(INP, VSS));
+
+    // INA from INP through the bypass in the first range, at VREF in the second
+    I(INP, ina) <+ (1.0 - sel2) * V(INP, ina) / rbypass;
+    I(ina, VREF) <+ sel2 * V(ina, VREF) / rvref;
+    I(ina, VSS) <+ gleak * V(ina, VSS);
+    I(ina, VSS) <+ cin * ddt(V(ina, VSS));
+
+    // second range: RF from OUT and RIN from INP into INN
+    rin = rf * exp(`M_LN2 * (1.0 + sel0 + 2.0 * sel1));
+    I(OUT, inn) <+ sel2 * V(OUT, inn) / rf;
+    I(OUT, inn) <+ sel2 * cf * ddt(V(OUT, inn));
+    I(INP, inn) <+ sel2 * V(INP, inn) / rin;
 
     // input noise on a 1 Ohm node, so V(en) is the density itself
     I(en) <+ V(en);
@@ -78,7 +98,7 @@ module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST)
     I(en) <+ flicker_noise(enflicker * enflicker, 1.0, "flicker");
 
     // total gm against common mode, polynomial over 0.1 V to VDD-0.1 V
-    vcm = 0.5 * (V(INP) + V(inn));
+    vcm = 0.5 * (V(ina) + V(inn));
     xcm = (vcm - vmid) / max(vmid - cmedge, 0.1);
     xcm = min(max(xcm, -1.2), 1.2);
     gm = gm0 * (1.0 + xcm * (gmc1 + xcm * (gmc2 + xcm * (gmc3 + xcm * gmc4))));
@@ -86,7 +106,7 @@ module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST)
 
     // offset, with a step between the N-only and P-only ends
     share = 1.0 / (1.0 + exp(-(vcm - vmid - vshare) / wshare));
-    vd = V(INP, inn) - vos - vosstep * (share - 0.5) + V(en);
+    vd = V(ina, inn) - vos - vosstep * (share - 0.5) + V(en);
 
     // first stage, lagged by the folding nodes, into its own resistance
     // and capacitance. V(fold) carries i1/gm0, so it is of the order of
@@ -123,5 +143,6 @@ module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST)
     I(ATEST, VSS) <+ gleak * V(ATEST, VSS);
     I(G1, VSS) <+ gleak * V(G1, VSS);
     I(G0, VSS) <+ gleak * V(G0, VSS);
+    I(G2, VSS) <+ gleak * V(G2, VSS);
   end
 endmodule

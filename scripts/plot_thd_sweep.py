@@ -26,15 +26,15 @@ def main(argv=None):
     figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.0),
                                 sharey=True, squeeze=False)
     for axis, corner in zip(axes[0], corners):
-        for gain in sorted({int(row["gain"]) for row in rows}):
+        for gain in dict.fromkeys(row["gain"] for row in rows):
             points = sorted((float(r["frequency_hz"]), float(r["thd_db"])) for r in rows
-                            if r["corner"] == corner and int(r["gain"]) == gain)
+                            if r["corner"] == corner and r["gain"] == gain)
             axis.semilogx(*zip(*points), marker="o", markersize=3, label=f"gain {gain}")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("frequency (Hz)", fontsize=8)
         axis.grid(True, which="both", linewidth=0.3)
         axis.tick_params(labelsize=7)
-    axes[0][0].set_ylabel("THD (dB), 1.3 Vpp at OUT", fontsize=8)
+    axes[0][0].set_ylabel("THD (dB), 1.3 Vpp at OUT (gains 1 to 8) or INP", fontsize=8)
     axes[0][-1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(args.output, dpi=100)

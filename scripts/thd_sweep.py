@@ -18,11 +18,12 @@ from amprail.thd import measure_file  # noqa: E402
 
 CONFIG = "signoff/amprailgain.toml"
 LIMITS = ROOT / "signoff" / "amprailgain.limits.toml"
-GAINS = (1, 2, 4, 8)
+GAINS = (1, 2, 4, 8, -1 / 2, -1 / 4, -1 / 8, -1 / 16)
+NAMES = {1: "1", 2: "2", 4: "4", 8: "8", -1 / 2: "-1/2", -1 / 4: "-1/4", -1 / 8: "-1/8", -1 / 16: "-1/16"}
 FREQUENCIES = (100, 1e3, 5e3, 10e3, 20e3)
 FULL_SCALE = 1.3
 
-DECK = """thd_model: the fitted model at gain {gain}, {f0:g} Hz, {vpp} Vpp at OUT
+DECK = """thd_model: the fitted model at gain {gain}, {f0:g} Hz, {vpp} Vpp at {where}
 .param vdd={vdd}
 .temp {temp}
 .control
@@ -39,12 +40,14 @@ VG1 G1S 0 {g1}
 VG0 G0S 0 {g0}
 RG1 G1S G1 100
 RG0 G0S G0 100
+VG2 G2S 0 {g2}
+RG2 G2S G2 100
 VCSN CSNS 0 {{vdd}}
 RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
 RRST RSTN 0 100
-Ndut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST amprailgain_fit
+Ndut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 amprailgain_fit
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p
@@ -101,14 +104,22 @@ def transistor_thd(corner, folder):
 
 def model_thd(folder, corner, model, gain, f0):
     vdd, temp = corner["vdd"], corner["temp"]
-    # 1.3 Vpp at OUT - VREF, where VREF moves by 100 Ohm / (10 kOhm || 40 kOhm) of it
-    amplitude = FULL_SCALE / 2 * (1 / gain + 100 / 8000)
-    code = {1: (0, 0), 2: (0, vdd), 4: (vdd, 0), 8: (vdd, vdd)}[gain]
+    # First range: 1.3 Vpp at OUT - VREF, where VREF moves by 100 Ohm / (10 kOhm
+    # || 40 kOhm) of it. Second range: 1.3 Vpp at INP, the artefact it is for.
+    if gain > 0:
+        amplitude = FULL_SCALE / 2 * (1 / gain + 100 / 8000)
+        where = "OUT"
+    else:
+        amplitude = FULL_SCALE / 2
+        where = "INP"
+    code = {1: (0, 0, 0), 2: (0, 0, vdd), 4: (0, vdd, 0), 8: (0, vdd, vdd),
+            -1 / 2: (vdd, 0, 0), -1 / 4: (vdd, 0, vdd), -1 / 8: (vdd, vdd, 0),
+            -1 / 16: (vdd, vdd, vdd)}[gain]
     step = 1 / (200 * f0)
-    deck = DECK.format(gain=gain, f0=f0, vpp=FULL_SCALE, vdd=vdd, temp=temp, osdi=OSDI,
-                       model=model, amplitude=f"{amplitude:.6g}", g1=code[0], g0=code[1],
-                       step=f"{step:.6g}", stop=f"{3 / f0:.6g}")
-    run_folder = folder / f"gain{gain}_{f0:g}"
+    deck = DECK.format(gain=NAMES[gain], f0=f0, vpp=FULL_SCALE, where=where, vdd=vdd, temp=temp,
+                       osdi=OSDI, model=model, amplitude=f"{amplitude:.6g}", g2=code[0],
+                       g1=code[1], g0=code[2], step=f"{step:.6g}", stop=f"{3 / f0:.6g}")
+    run_folder = folder / f"gain{NAMES[gain].replace('/', '_')}_{f0:g}"
     run_deck(run_folder, deck, {})
     return measure_file(run_folder / "thd.dat", f0, periods=2, harmonics=10,
                         signal="v(out)", reference="v(vref)")
@@ -148,11 +159,11 @@ def main(argv=None):
             for f0 in FREQUENCIES:
                 try:
                     thd_db, vpp = model_thd(folder / name, corner, model, gain, f0)
-                    rows.append({"corner": name, "gain": gain, "frequency_hz": f0,
+                    rows.append({"corner": name, "gain": NAMES[gain], "frequency_hz": f0,
                                  "thd_db": round(thd_db, 2), "vpp": round(vpp, 4)})
                 except (BenchError, MeasurementError, OSError) as error:
-                    failures.append(f"{name} gain {gain} {f0:g} Hz: {error}")
-                    rows.append({"corner": name, "gain": gain, "frequency_hz": f0,
+                    failures.append(f"{name} gain {NAMES[gain]} {f0:g} Hz: {error}")
+                    rows.append({"corner": name, "gain": NAMES[gain], "frequency_hz": f0,
                                  "thd_db": "", "vpp": ""})
         try:
             checks.append((name, transistor_thd(name, folder / f"thd_{name}")))
@@ -168,26 +179,28 @@ def main(argv=None):
     command = "make thd-sweep"
     lines = ["# THD of the model over gain and frequency", "",
              f"Written by scripts/thd_sweep.py (`{command}`) at commit {commit}{dirty} on {date}.",
-             "Each corner's parameters come from the model bench's fit at that corner. The output is a",
-             f"{FULL_SCALE} Vpp sine around VREF into 10 kOhm and 10 pF, THD over harmonics 2 to 10 of the",
-             "last two of three periods, simulated with reltol 1e-5.", ""]
+             "Each corner's parameters come from the model bench's fit at that corner. In the first range",
+             f"(gains 1 to 8) the output is a {FULL_SCALE} Vpp sine around VREF, and in the second range",
+             f"(gains -1/2 to -1/16) the input is a {FULL_SCALE} Vpp sine around VREF, into 10 kOhm and",
+             "10 pF. THD is over harmonics 2 to 10 of the last two of three periods, simulated with",
+             "reltol 1e-5.", ""]
     for name in args.corners:
         lines += [f"## {name}", "", "| Gain | " + " | ".join(f"{f / 1e3:g} kHz" for f in FREQUENCIES) + " |",
                   "|---|" + "---|" * len(FREQUENCIES)]
         for gain in GAINS:
             cells = []
             for f0 in FREQUENCIES:
-                match = [r for r in rows if r["corner"] == name and r["gain"] == gain
+                match = [r for r in rows if r["corner"] == name and r["gain"] == NAMES[gain]
                          and r["frequency_hz"] == f0]
                 cells.append(f"{match[0]['thd_db']} dB" if match and match[0]["thd_db"] != "" else "failed")
-            lines.append(f"| {gain} | " + " | ".join(cells) + " |")
+            lines.append(f"| {NAMES[gain]} | " + " | ".join(cells) + " |")
         lines.append("")
     lines += ["## Against the transistors", "",
               "The thd bench (gain 1, 10 kHz, 1.3 Vpp) at each corner, from "
               f"`signoff sim {CONFIG} thd --corner CORNER --samples 0`, against the model at the same point.", "",
               "| Corner | Transistors | Model | Model less transistors |", "|---|---|---|---|"]
     for name, transistor in checks:
-        match = [r for r in rows if r["corner"] == name and r["gain"] == 1 and r["frequency_hz"] == 10e3]
+        match = [r for r in rows if r["corner"] == name and r["gain"] == "1" and r["frequency_hz"] == 10e3]
         model_value = match[0]["thd_db"] if match else ""
         if transistor is None or model_value == "":
             lines.append(f"| {name} | {transistor if transistor is not None else 'failed'} | "

@@ -19,13 +19,14 @@ VG1 G1S 0 {vdd}
 VG0 G0S 0 {vdd}
 RG1 G1S G1 100
 RG0 G0S G0 100
+RG2 G2 0 100
 RRST RSTN 0 100
 VCSN CSNS 0 {vdd}
 RCSN CSNS CSN 100
 RSCK SCK 0 100
 RSDI SDI 0 100
 
-Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST dut
+Xdut VDD 0 INP VREF OUT G1 G0 CSN SCK SDI RSTN ATEST G2 dut
 RLOAD OUT VREF 10k
 CLOAD OUT 0 10p
 CTEST ATEST 0 100p
