@@ -1,37 +1,38 @@
 # amprailgain
 
-amprailgain is a rail-to-rail programmable-gain amplifier for SKY130 that drives the SAR ADC of a wearable biosignal chip. It gives gains of 1, 2, 4 and 8 V/V from one supply of 1.62 to 1.98 V between -20 and 85 C, and it takes an input whose common mode can sit anywhere from 0.1 V to VDD-0.1 V.
+amprailgain is a rail-to-rail programmable-gain amplifier for SKY130 that drives the SAR ADC of a wearable biosignal chip. It gives gains of 1, 2, 4 and 8 V/V from one supply of 1.62 to 1.98 V between -20 and 85 C, and it takes an input whose common mode can sit anywhere from 0.1 V to VDD-0.1 V. A second, inverting range of -1/2, -1/4, -1/8 and -1/16 scales large electrode artefacts down to the ADC's range.
 
-A complementary NMOS and PMOS input pair is folded into a cascoded summing circuit and drives a class-AB Miller-compensated output stage. A constant-gm loop compares replicas of the two pairs, biased from monitors of the real tails, with an N and a P reference transconductor. It adds tail current through a current-steering pair, so the total input gm, the unity-gain frequency and the compensation stay where they were designed over the whole common-mode range. No switch or comparator is in that loop. A res_high_po string from OUT to VREF sets the gain through lvt transmission gates, and a small decoder of kit cells picks the tap.
+A complementary NMOS and PMOS input pair is folded into a cascoded summing circuit, whose output-side cascodes are gain-boosted, and drives a class-AB Miller-compensated output stage. A constant-gm loop compares replicas of the two pairs, biased from monitors of the real tails, with an N and a P reference transconductor. It adds tail current through a current-steering pair, so the total input gm, the unity-gain frequency and the compensation stay where they were designed over the whole common-mode range. No switch or comparator is in that loop. A res_high_po string from OUT to VREF sets the gain through lvt transmission gates, and a small decoder of kit cells picks the tap. In the second range the amplifier's non-inverting input INA is held at VREF, and RF from OUT and a tapped RIN from INP set the inverting gain.
 
 ```
               VDD                                               VDD
                |                                                 |
-  INP ---+--[input_stage: N and P pairs, folded cascode]--[output_stage: class-AB, Miller]--+-- OUT
-         |        ^ added N tail   ^ added P tail    |                                       |
-         |        |                |                 +-- VSTEER, VTAIL -->[testmux]--> ATEST |
-         +--[gm_loop: monitors, replicas, N and P references, integrator, steering pair]     |
-                                                                                             |
-  INN <------------- transmission gates, gains 1 2 4 8 <---[fb_string: 8 x 5 kOhm]<---------+
-                        ^ GSEL3..GSEL0                           |
-  G1 G0, CSN SCK SDI, RSTN -->[testctl: kit cells]             VREF (VDD/2)
-  [bias: beta multiplier with start-up] --> every block
+  INP --[subunity: bypass]-- INA --[input_stage: N and P pairs, boosted folded cascode]--[output_stage: class-AB, Miller]--+-- OUT
+   |                          |   ^ added N tail   ^ added P tail    |                                                   |
+   |                          +--[gm_loop: monitors, replicas, N and P references, integrator, steering pair]            |
+   |                                                                 +-- VSTEER, VTAIL -->[testmux]--> ATEST             |
+   +--[subunity: RIN, taps 2 4 8 16 RF]--+                                                                               |
+                                         +-- INN <-- transmission gates, gains 1 2 4 8 <---[fb_string: 8 x 5 kOhm]<-----+
+                                         +-- INN <-- [subunity: RF and its capacitor] <-----------------------------------+
+  G2 G1 G0, CSN SCK SDI, RSTN -->[testctl: kit cells] --> GSEL3..0, BYP, RFEN, RSEL3..0, TSEL1..0
+  [bias: beta multiplier with start-up] --> every block                                  VREF (VDD/2)
 ```
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| amprailgain | spice/amprailgain.spice | amp, fb_string, testmux, testctl |
+| amprailgain | spice/amprailgain.spice | amp, fb_string, subunity, testmux, testctl |
 | amp | spice/amp.spice | core, output_stage, bias |
 | core | spice/core.spice, drawn by layout/core.tcl | input_stage and gm_loop, drawn as one cell and simulated as extracted (doc/layout.md) |
-| input_stage | xschem/input_stage.sch | lvt pairs, 70 % fixed tails, cascoded summing circuit at a PTAT drop from the rails, floating current source |
+| input_stage | xschem/input_stage.sch | lvt pairs, 70 % fixed tails, cascoded summing circuit at a PTAT drop from the rails with gain-boosted output cascodes, floating current source |
 | gm_loop | xschem/gm_loop.sch | tail monitors with flipped followers, replica and reference transconductors, folded-cascode comparison, steering pair, whole-tail folding-node compensation |
 | output_stage | xschem/output_stage.sch | lvt class-AB output, Miller caps with res_high_po nulling resistors |
 | bias | xschem/bias.sch | beta multiplier with a start-up that releases, PTAT cascode gates, class-AB and floating-source stacks, replica drive string |
 | fb_string | xschem/fb_string.sch | eight res_high_po units from OUT to VREF, lvt gates to INN |
+| subunity | xschem/subunity.sch | RF and the tapped RIN in res_high_po units with their gates at INN, the capacitor across RF, the T-switch bypass from INP to INA and the VREF gate (doc/subunity.md) |
 | testmux | xschem/testmux.sch | lvt gates from VSTEER and VTAIL to ATEST |
-| testctl | rtl/testctl.sv | gain decode, serial key and test mode (doc/testctl.md), synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
+| testctl | rtl/testctl.sv | gain and range decode, serial key and test mode (doc/testctl.md), synthesised onto sky130_fd_sc_hd by syn/testctl.ys |
 | model | model/amprailgain.va | Verilog-A model of the whole amplifier, fitted at each corner by the model bench (doc/model.md) |
 
 ## Pins
@@ -39,15 +40,18 @@ A complementary NMOS and PMOS input pair is folded into a cascoded summing circu
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP | input | signal, common mode 0.1 V to VDD-0.1 V |
+| INP | input | signal, common mode 0.1 V to VDD-0.1 V in the first range, anywhere from 0.1 V to VDD-0.1 V in the second |
 | VREF | input | reference at VDD/2, the bottom of the gain string |
 | OUT | output | drives 10 kOhm to VREF and 10 pF |
-| G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
+| G2 | input | range: 0 for gains 1 to 8, 1 for the inverting gains below unity |
+| G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8, or with G2 high 00 -1/2, 01 -1/4, 10 -1/8, 11 -1/16 |
 | CSN, SCK, SDI | input | serial test port, 18-bit frames of key and route set the test mode (doc/testctl.md) |
 | RSTN | input | reset of the test logic, held low while VDD ramps |
 | ATEST | inout | analog test pin, off in normal operation |
 
 RSTN must be held low while VDD ramps, because the kit's flip-flops have no power-on state. Every testbench does so.
+
+The second range inverts: OUT - VREF is -1/2 to -1/16 of INP - VREF, so the back end negates its code there. INP then drives INN through RIN, 100 kOhm or more at -1/2, while the amplifier's inputs stay at VREF, so the input may swing over the whole range without crossing the input pairs' transitions. Test mode forces the first range and gain 1 whatever G2, G1 and G0 say.
 
 doc/datasheet.md is the datasheet. xschem/amprailgain.sym places the IP in an xschem schematic, and its netlist is a `.include` of the SPICE top.
 
@@ -113,7 +117,7 @@ make function    # whole amplifier from power-up at tt, prints the gain table
 make test        # tests of the measurement and netlist scripts
 ```
 
-The benches are plain ngspice decks in benches/, one for each row of the specification or group of rows. benches/gm.sp reads gm from one transient over common mode (doc/gm_bench.md). benches/margin.sp prints, over common mode at every corner, the smallest saturation margin of a core device with its name, the loop residual, the monitor-to-tail ratio and the follower's offset shift; it runs the core's schematic, since device probes do not reach an extracted netlist, so these figures stay out of the gm bench, which runs the extracted core.
+The benches are plain ngspice decks in benches/, one for each row of the specification or group of rows. benches/gm.sp reads gm from one transient over common mode (doc/gm_bench.md). benches/margin.sp prints, over common mode and over output level at every corner, the smallest saturation margin of a core device and of an output-stage or bias device with their names, the loop residual, the monitor-to-tail ratio and the follower's offset shift; it runs the core's schematic, since device probes do not reach an extracted netlist, so these figures stay out of the gm bench, which runs the extracted core. The second range has its own benches: benches/subunity.sp on the leaf alone (ratio of RIN to RF over 30 seeds, gate resistances, INP leakage), benches/subunity_function.sp on the whole circuit from power-up (gain error at the four gains over the input range, and INP current in the first range), benches/subunity_thd.sp, benches/subunity_stability.sp (phase margin by double injection and closed-loop bandwidth) and benches/range_change.sp (settling after changes of range under a 10 kHz sine).
 
 `make logic` runs the Icarus testbench and the reset test of testctl on its RTL and on the synthesised netlist, and `make flow` takes testctl through the stock OpenROAD flow at the slow and fast corners (doc/testctl.md). benches/test_mode.sp enters the key over the serial port on the whole circuit and sweeps the common mode on both test routes.
 

@@ -1,16 +1,17 @@
 # amprailgain datasheet
 
-amprailgain is a programmable-gain amplifier for SKY130 that drives the SAR ADC of a biosignal front end. It gives non-inverting gains of 1, 2, 4 and 8 V/V about a reference at VDD/2, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and takes an input whose common mode can sit anywhere from 0.1 V to VDD-0.1 V. A complementary input pair with a constant-gm loop keeps the total input gm, and with it the bandwidth and the phase margin, flat over that whole range. The amplifier is delivered as transistor-level IP: xschem leaves, SPICE levels above them, the drawn input core, a small block of kit logic, and a Verilog-A model for system simulation.
+amprailgain is a programmable-gain amplifier for SKY130 that drives the SAR ADC of a biosignal front end. It gives non-inverting gains of 1, 2, 4 and 8 V/V about a reference at VDD/2, and a second, inverting range of -1/2, -1/4, -1/8 and -1/16 for large electrode artefacts, runs from one supply of 1.62 to 1.98 V between -20 and 85 C, and takes an input whose common mode can sit anywhere from 0.1 V to VDD-0.1 V. A complementary input pair with a constant-gm loop keeps the total input gm, and with it the bandwidth and the phase margin, flat over that whole range. The amplifier is delivered as transistor-level IP: xschem leaves, SPICE levels above them, the drawn input core, a small block of kit logic, and a Verilog-A model for system simulation.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP | input | signal, common mode 0.1 V to VDD-0.1 V |
+| INP | input | signal, 0.1 V to VDD-0.1 V |
 | VREF | input | reference at VDD/2, the bottom of the gain string |
 | OUT | output | drives 10 kOhm to VREF and 10 pF |
-| G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8 |
+| G2 | input | range: 0 for gains 1 to 8, 1 for gains -1/2 to -1/16 |
+| G1, G0 | input | gain code: 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 8; with G2 high 00 -1/2, 01 -1/4, 10 -1/8, 11 -1/16 |
 | CSN, SCK, SDI | input | serial test port |
 | RSTN | input | reset of the test logic, active low |
 | ATEST | inout | analog test pin, open in normal operation |
@@ -31,6 +32,19 @@ The gain is set by a string of eight equal res_high_po units from OUT to VREF, a
 | SCK frequency | | | 20 | MHz |
 
 At gain 8 the input stays within 0.1 V of VREF for OUT to stay in range, so the common-mode range matters at gain 1 above all.
+
+## Gain range below unity
+
+With G2 high the amplifier inverts: OUT - VREF = -(INP - VREF)/2, /4, /8 or /16, so the back end must negate its code in this range. The amplifier's non-inverting input is then held at VREF, RF (about 57.5 kOhm) returns OUT to INN, and INP drives INN through 2, 4, 8 or 16 times RF. The input pairs stay at VREF whatever INP does, so INP may swing over the whole supply range, no transition between the pairs reaches the signal, and a 1.3 Vpp artefact is as clean as a small one. Every tap of the gain string is open. The input resistance is that of RIN, 100 kOhm or more at -1/2 and twice as much at each lower gain (table below), so a high-impedance source adds to the gain error in this range.
+
+| G2 G1 G0 | Gain | Input resistance |
+|---|---|---|
+| 100 | -1/2 | 2 RF, 100 kOhm or more |
+| 101 | -1/4 | 4 RF |
+| 110 | -1/8 | 8 RF |
+| 111 | -1/16 | 16 RF |
+
+In the first range INA is joined to INP by a bypass of 1 kOhm or less, whose middle node is held at VREF in the second range so that its leakage does not reach INA. INP draws the rows' inp_current figure in the first range.
 
 ## Performance
 
@@ -125,16 +139,16 @@ The curves are drawn by committed scripts from the runs named in their footers.
 
 ## Serial port and test mode
 
-The test logic (testctl) decodes G1 G0 into one gate of the gain string. For production test it also takes 18-bit frames on a three-wire port: CSN low selects, SDI is taken on each SCK rising edge, MSB first. The first 16 bits are the key 0xA35C and the last two the route. A frame is committed when CSN rises, and only if exactly 18 bits arrived with the right key and a route other than 11. A short, long or wrong frame changes nothing.
+The test logic (testctl) decodes G2 G1 G0 into one gate of the gain string, or into RF and one tap of RIN in the second range. For production test it also takes 18-bit frames on a three-wire port: CSN low selects, SDI is taken on each SCK rising edge, MSB first. The first 16 bits are the key 0xA35C and the last two the route. A frame is committed when CSN rises, and only if exactly 18 bits arrived with the right key and a route other than 11. A short, long or wrong frame changes nothing.
 
 | Route | Effect | Gain | ATEST |
 |---|---|---|---|
-| 00 | leaves test mode | from G1 G0 | open |
+| 00 | leaves test mode | from G2 G1 G0 | open |
 | 01 | test mode, VSTEER on ATEST | 1 | VSTEER |
 | 10 | test mode, VTAIL on ATEST | 1 | VTAIL |
 | 11 | reserved, ignored | unchanged | unchanged |
 
-For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower whatever G1 G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other, and VTAIL rises near VDD, where the N pair takes the added current. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
+For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower in the first range whatever G2, G1 and G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other, and VTAIL rises near VDD, where the N pair takes the added current. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
@@ -165,8 +179,7 @@ The symbol's netlist is a `.include` of spice/amprailgain.spice, so the folder o
 
 ## What is not verified
 
-- The second gain range below unity is not built.
-- Only the input core is drawn. The output stage, bias, gain string, test mux and test logic are simulated from their schematics, with estimated wire loads, and the logic is placed and routed by the stock flow but not merged with the analog layout. LVS of the logic is not taken from the flow, whose own LVS step fails as installed.
+- Only the input core is drawn. The output stage, bias, gain string, second-range network, test mux and test logic are simulated from their schematics, with estimated wire loads, and the logic is placed and routed by the stock flow but not merged with the analog layout. LVS of the logic is not taken from the flow, whose own LVS step fails as installed.
 - Mismatch is sampled with 30 fixed seeds, at the three corners for the rows that name them and at tt for the others, so the tails of the distributions are estimates.
 - Temperature and supply are judged at the three corners and, outside CI, at the crossings in crossings/results.md. Intermediate points are not simulated.
 - ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point. Noise in test mode and the effect of SCK activity on OUT are not measured.
