@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 * only the nodes measured are kept
 save v(out)
-tran 20n 400u 0 50n
+tran 20n 400u 0 200n
 wrdata range_change.dat v(out)
 .endc
 .end

@@ -49,7 +49,7 @@ CTEST ATEST 0 100p
 set num_threads=1
 * only the nodes measured are kept
 save v(out) v(vref) v(inp) i(vin)
-tran 20n 266u 0 50n
+tran 20n 266u 0 200n
 
 * INP current in the first range, from the last 2 us of each level
 set inp_worst = 0

@@ -227,3 +227,48 @@ The plan was reviewed before any design work by working concrete cases through i
      - minor
      - Notes in input_stage, output_stage and bias, the summing-headroom record and R5 give the simulated values.
      - reading.
+   * - R44
+     - An attenuator in front of the non-inverting input for the gains below unity needs a bottom gate of about 19 Ohm, which leaks about 0.5 uA out of INP in the first range at ff_hot.
+     - serious
+     - The range below unity is inverting, with INA at VREF, RF from OUT and RIN from INP into INN. In the first range INN follows INP, so the open RIN taps have only the offset across them. The gates at INN and the VREF gate are nfets alone, whose leakage at VREF is small, and the T-switch's middle-node switch is 1/0.5.
+     - rows inp_current (whole circuit from power-up) and subunity_inp_leakage (the leaf alone), at every corner.
+   * - R45
+     - The leakage of an open bypass gate with INP at a rail moves INA by about 0.2 mV at -1/16, 1.6 % of gain error.
+     - serious
+     - The bypass is a T-switch whose middle node is held at VREF in the second range, and the VREF gate at INA is 1 kOhm or less.
+     - rows subunity_gain (INP over 0.1 V to VDD - 0.1 V at every corner) and subunity_vref_gate_resistance.
+   * - R46
+     - Shutdown would leave about 15 uA flowing in the replica drive string and the VSTEER and VSR dividers.
+     - serious
+     - Series switches in each string, matched between the two dividers, and INT pulled to VSS, in the shutdown mode.
+     - Shutdown is not built in this release; its rows will cover the case.
+   * - R47
+     - A high source resistance at an amplifier input couples through the pairs' gate capacitance into the feedback factor: in the inverting range INN sees RF in parallel with RIN, 38 to 54 kOhm.
+     - serious
+     - A capacitor of about 2.5 pF across RF cancels the pole, and the VREF gate at INA is 1 kOhm or less.
+     - row subunity_margin at every gain of the range and every corner, by double injection at the amplifier's output with the load past the break, since the load current into VREF is a second path around the amplifier in this range.
+   * - R48
+     - An attenuator at the non-inverting input leaves the input pairs crossing their transitions, so the offset step acts on half of a 1.3 Vpp artefact.
+     - serious
+     - The inverting range, with INA at VREF.
+     - row subunity_thd at every corner.
+   * - R49
+     - An NMOS-input auxiliary in its own well puts its tail above the gate voltage that a long MPC2 needs at ss_cold.
+     - minor
+     - Current-mirror boosters, so the input drains sit on the diodes, with plain nfet_01v8 inputs and their body on VSS for MPC2's booster ("Five-transistor boosters in triode at the corners").
+     - margin bench, which probes every booster device over common mode and output level.
+   * - R50
+     - Shorter cascodes give back boost, about 12 dB of 30 dB from L = 2 to 0.5 um.
+     - minor
+     - The boosted cascodes are at L = 1 (MPC2 240/1, MNC2 120/1) and the boosters give 25 to 35 dB.
+     - openloop bench, row dc_gain.
+   * - R51
+     - The boosters' current on top of 350.8 uA at CM = 0.1 V would break the supply row unless it comes out of the loop's overhead.
+     - minor
+     - The boosters take about 15 uA at tt. The new class-AB pair idles at 71 uA in each output device where the old one took 80, which pays for them, so the loop keeps its overhead (notes in input_stage).
+     - row supply_current.
+   * - R52
+     - A 30-seed gain-error row of the second range on the whole circuit at three corners would add about 90 whole-circuit transients.
+     - minor
+     - The ratio of RIN to RF is seeded on the passive bench of the leaf, and the whole circuit runs the nominal case.
+     - rows subunity_ratio_seeds (30 seeds at every corner) and subunity_gain.
