@@ -1,14 +1,14 @@
 # Verilog-A model
 
-model/amprailgain.va is a two-stage macromodel of the whole amplifier with the top cell's twelve pins. Its parameters are fitted at one corner from short transistor benches, and it is used where transistor runs are too long for CI, such as the THD sweeps over gain and frequency. `make model` compiles it with OpenVAF into build/model/amprailgain.osdi, which every run of the model loads with `pre_osdi` and an absolute path.
+model/amprailgain.va is a two-stage macromodel of the whole amplifier with the top cell's thirteen pins. Its parameters are fitted at one corner from short transistor benches, and it is used where transistor runs are too long for CI, such as the THD sweeps over gain and frequency. `make model` compiles it with OpenVAF into build/model/amprailgain.osdi, which every run of the model loads with `pre_osdi` and an absolute path.
 
 ## Equations
 
-The input stage is a transconductance whose value follows the common mode vcm = (INP + INN)/2:
+The input stage is a transconductance whose value follows the common mode vcm = (INA + INN)/2, where INA is the amplifier's non-inverting input:
 
     x  = (vcm - VDD/2) / (VDD/2 - cmedge), held within +-1.2
     gm = gm0 (1 + gmc1 x + gmc2 x^2 + gmc3 x^3 + gmc4 x^4)
-    vd = INP - INN - vos - vosstep (share - 1/2) + en
+    vd = INA - INN - vos - vosstep (share - 1/2) + en
     share = 1 / (1 + exp(-(vcm - VDD/2 - vshare) / wshare))
     i1 = itail tanh(gm vd / itail)
 
@@ -23,7 +23,9 @@ The class-AB output splits the drive d = -gm2 V(x) into a source and a sink curr
 
 so each side is limited to its drive current and loses its gain within a few vsatp (or vsatn) of its rail, and OUT cannot pass the supply pins.
 
-The gain string is the resistance rstring from OUT to VREF. G1 and G0 are read against VDD/2 through tanh with a width of vlogic, so the tap ratio beta = 2^-(G0 + 2 G1) moves smoothly between 1, 1/2, 1/4 and 1/8. INN is driven from the tap voltage VREF + beta (OUT - VREF) through the tap's Thevenin resistance rstring beta (1 - beta) plus the gate resistance rgate, and INP and INN each carry cin.
+The gain string is the resistance rstring from OUT to VREF. G1 and G0 are read against VDD/2 through tanh with a width of vlogic, so the tap ratio beta = 2^-(G0 + 2 G1) moves smoothly between 1, 1/2, 1/4 and 1/8. INN is driven from the tap voltage VREF + beta (OUT - VREF) through the tap's Thevenin resistance rstring beta (1 - beta) plus the gate resistance rgate, and INA and INN each carry cin.
+
+G2 is read the same way into sel2, which switches the network as subunity does. In the first range INA follows INP through rbypass. In the second range the tap is open, INA is held at VREF through rvref, RF (rf in parallel with cf) joins OUT to INN, and RIN = rf 2^(1 + G0 + 2 G1) joins INP to INN, so the gain is -1/2 to -1/16. The gates' share is inside rf, since each tap gate of RIN has the same share of its resistance as the RF gate.
 
 ## Parameters
 
@@ -35,6 +37,7 @@ The model bench (`signoff sim signoff/amprailgain.toml model --corner CORNER`) f
 | itail | first-stage current limit | model, gm0 times 2 n kT/q with n = 1.4 |
 | cc, rz | Miller capacitance and nulling resistance | schematic, the MIM capacitors from OUT in output_stage and their series res_high_po, simulated alone at the corner |
 | rstring, rgate | string resistance and gain-8 gate resistance | schematic, fb_string at the corner |
+| rf, cf, rbypass, rvref | RF with its gate, the capacitance from OUT to INN at -1/2 at 100 kHz, the bypass and the VREF gate | schematic, subunity at the corner |
 | gm2, ro, iq, c1 | output pair gm, output resistance, quiescent current, gate capacitance | schematic, output_stage at the operating point of benches/model/openloop.sp |
 | r1 | first-stage resistance | extracted core, open-loop DC gain with OUT at VREF |
 | tau1 | lag of the folding nodes | extracted core, open-loop response from a thirtieth of its unity-gain frequency up to it |
@@ -64,7 +67,7 @@ The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at l
 
 ## THD sweeps
 
-`make thd-sweep` fits the model at tt, ss_cold and ff_hot and runs a 1.3 Vpp sine at OUT for gains 1, 2, 4 and 8 at 100 Hz, 1, 5, 10 and 20 kHz. It writes model/thd_sweep.md, with the command, commit and date and every failure, and model/thd_sweep.csv. It also runs the transistors' thd bench at each corner, without mismatch samples, for the point that CI runs (gain 1, 10 kHz). The whole sweep takes about 8 minutes. `make thd-plot` draws doc/thd_sweep.png from the CSV and needs requirements-plot.txt.
+`make thd-sweep` fits the model at tt, ss_cold and ff_hot and runs a 1.3 Vpp sine at OUT for gains 1, 2, 4 and 8, and a 1.3 Vpp sine at INP for gains -1/2 to -1/16, at 100 Hz, 1, 5, 10 and 20 kHz. It writes model/thd_sweep.md, with the command, commit and date and every failure, and model/thd_sweep.csv. It also runs the transistors' thd bench at each corner, without mismatch samples, for the point that CI runs (gain 1, 10 kHz). The whole sweep takes about 8 minutes. `make thd-plot` draws doc/thd_sweep.png from the CSV and needs requirements-plot.txt.
 
 ![THD of the model against frequency](thd_sweep.png)
 
@@ -72,7 +75,7 @@ In the model the distortion comes from its nonlinear terms (the output headroom,
 
 ## What the model leaves out
 
-- Test mode and the serial port. CSN, SCK, SDI, RSTN, G1 and G0 are loaded by 1 TOhm only, and ATEST is open (1 TOhm to VSS).
+- Test mode and the serial port. CSN, SCK, SDI, RSTN, G2, G1 and G0 are loaded by 1 TOhm only, and ATEST is open (1 TOhm to VSS).
 - Mismatch, except through the offset parameters vos and vosstep, which the fit leaves at 0.
 - The offset's change with common mode, which is the likely reason why the model reads lower THD than the transistors at gain 1.
 - Temperature and supply, except through the corner at which it was fitted. A fit is valid at its own corner only.
