@@ -55,7 +55,7 @@ In the first range the tap gates see only INP against INN, which the amplifier's
 
 CF, across RF from OUT to rf_foot, cancels the pole that RF in parallel with RIN makes with the input pairs' capacitance at INN. It is two 25 x 25 um cap_mim_m3_1 (MF = 2), 2.53 pF at tt, 2.84 pF at ss_cold and 2.23 pF at ff_hot, with the bottom plate on OUT. Because it spans RF alone, it leaves OUT with RF when MF opens.
 
-The value comes from a loop-gain run outside the repository. The deck held amp (spice/amp.spice with the schematic core and leaves) with INA on subunity in the second range, fb_string with every gate open, 10 kOhm and 10 pF on OUT and INP at VREF through 1 kOhm. The loop was broken at OUT by a series AC source as in benches/stability.sp, and python3 -m amprail.loop read the phase margin. The 10 kOhm load returned to the ideal VDD/2 source there, not to VREF. With the load on VREF, the load current through the 100 Ohm VREF source moves INA in the second range, and that positive path around the amplifier stays inside the probe's "amplifier" and made it read a loop gain of -67. By estimate, that path costs the real loop 1 to 2 % of its gain and the margin well under a degree, which was not simulated.
+The value comes from a loop-gain run outside the repository. The deck held amp (spice/amp.spice with the schematic core and leaves) with INA on subunity in the second range, fb_string with every gate open, 10 kOhm and 10 pF on OUT and INP at VREF through 1 kOhm. The loop was broken at OUT by a series AC source as in benches/stability.sp, and python3 -m amprail.loop read the phase margin. The 10 kOhm load returned to the ideal VDD/2 source there, not to VREF. With the load on VREF, the load current through the 100 Ohm VREF source moves INA in the second range, a second path around the amplifier that a series probe at OUT leaves inside its "amplifier", where it made the probe read a loop gain of -67. The sign-off bench, benches/subunity_stability.sp, therefore breaks the loop at the amplifier's output pin by double injection, with the load past the break so that both paths cross it, and its margins are in the README's table.
 
 ff_hot at -1/16 is the worst case, and the table gives the phase margin against CF there.
 
