@@ -2,8 +2,9 @@
 // fb_string tap on GSEL for gains 1 to 8. With G2 high, BYP opens, RFEN connects
 // RF and RSEL closes one RIN tap for gains -1/2 to -1/16. A 16-bit key and a
 // 2-bit route shifted in on SCK while CSN is low are committed on CSN rising only
-// if exactly 18 bits came with the right key, and test mode then forces gain 1 of
-// the first range while TSEL routes VSTEER or VTAIL to ATEST.
+// if exactly 18 bits came with the right key, which is checked bit by bit as it
+// arrives. Test mode then forces gain 1 of the first range while TSEL routes
+// VSTEER or VTAIL to ATEST.
 module testctl (
     input  logic       G2,
     input  logic       G1,
@@ -27,20 +28,13 @@ module testctl (
   localparam logic [1:0] ROUTE_OFF = 2'b00;
   localparam logic [1:0] ROUTE_RESERVED = 2'b11;
 
-  logic [17:0] frame;
-  logic [17:0] frame_next;
   logic [4:0] count;
   logic [1:0] route;
   logic count_clear_n;
+  logic key_match;
+  logic route_high;
+  logic route_low;
   logic frame_ok;
-
-  // frame shift register
-  assign frame_next = {frame[16:0], SDI};
-
-  always_ff @(posedge SCK or negedge RSTN) begin
-    if (!RSTN) frame <= '0;
-    else frame <= frame_next;
-  end
 
   // bit counter, saturating one past a full frame
   // CSN high holds it at zero, so every frame counts from its own first bit.
@@ -51,6 +45,24 @@ module testctl (
     else if (count != FRAME_BITS + 5'd1) count <= count + 5'd1;
   end
 
+  // key compared bit by bit as it arrives, MSB first
+  // Comparing each bit on arrival needs no 18-bit shift register, which keeps
+  // the block at about half the flip-flops of a stored frame.
+  always_ff @(posedge SCK or negedge RSTN) begin
+    if (!RSTN) key_match <= 1'b0;
+    else if (count == 5'd0) key_match <= SDI == KEY[15];
+    else if (count < 5'd16) key_match <= key_match && SDI == KEY[5'd15 - count];
+  end
+
+  // route bits, the 17th and 18th of the frame
+  always_ff @(posedge SCK or negedge RSTN) begin
+    if (!RSTN) begin
+      route_high <= 1'b0;
+      route_low <= 1'b0;
+    end else if (count == 5'd16) route_high <= SDI;
+    else if (count == 5'd17) route_low <= SDI;
+  end
+
   // frame check on every SCK edge
   // The check is registered on SCK rather than taken from the counter at CSN
   // rising, because CSN rising also clears the counter and the commit would
@@ -59,14 +71,14 @@ module testctl (
   // RSTN clears it.
   always_ff @(posedge SCK or negedge RSTN) begin
     if (!RSTN) frame_ok <= 1'b0;
-    else frame_ok <= count == FRAME_BITS - 5'd1 && frame_next[17:2] == KEY
-                     && frame_next[1:0] != ROUTE_RESERVED;
+    else frame_ok <= count == FRAME_BITS - 5'd1 && key_match
+                     && {route_high, SDI} != ROUTE_RESERVED;
   end
 
   // commit on CSN rising
   always_ff @(posedge CSN or negedge RSTN) begin
     if (!RSTN) route <= ROUTE_OFF;
-    else if (frame_ok) route <= frame[1:0];
+    else if (frame_ok) route <= {route_high, route_low};
   end
 
   assign TSEL = route;
