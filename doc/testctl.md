@@ -37,7 +37,7 @@ Out of test mode the gain outputs follow G2 G1 G0 with no clock, and TSEL is 00,
 
 ## Serial frames
 
-A frame is sent with CSN low. SDI is taken on every rising edge of SCK, MSB first, into an 18-bit shift register, and a bit counter counts the edges. The counter stops at 19, and it is held at zero while CSN is high. When CSN rises, the frame is committed only if exactly 18 bits arrived, the first 16 equal the key 0xA35C and the route is not 11. Any other frame (17 bits, 19 or more, a wrong key, or route 11) changes nothing.
+A frame is sent with CSN low. SDI is taken on every rising edge of SCK, MSB first, and a bit counter counts the edges. The first 16 bits are compared with the key as they arrive, into one flag that stays set only while every bit so far has matched, and the 17th and 18th bits are kept as the route. This needs no 18-bit shift register. The counter stops at 19, and it is held at zero while CSN is high. When CSN rises, the frame is committed only if exactly 18 bits arrived, the first 16 equal the key 0xA35C and the route is not 11. Any other frame (17 bits, 19 or more, a wrong key, or route 11) changes nothing.
 
 | Bits, in order sent | Contents |
 |---|---|
@@ -74,7 +74,7 @@ CSN rising also clears the counter, so the commit cannot take the count at that 
 
 ## Reset
 
-The kit's flip-flops have no power-on state. RSTN must be held low while VDD ramps. The benches hold it low during their supply ramp, or throughout when they start from an operating point. RSTN low clears the test mode, the counter and the shift register, so the gain decode works with RSTN held low. RSTN may only be released while CSN is high and SCK is low, which is why the constraints leave it untimed.
+The kit's flip-flops have no power-on state. RSTN must be held low while VDD ramps. The benches hold it low during their supply ramp, or throughout when they start from an operating point. RSTN low clears the test mode, the counter, the key flag and the route bits, so the gain decode works with RSTN held low. RSTN may only be released while CSN is high and SCK is low, which is why the constraints leave it untimed.
 
 ## Verification
 
@@ -84,12 +84,12 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 
 | Figure | Value | Where | Run |
 |---|---|---|---|
-| cells after synthesis | 65, of which 25 flip-flops | syn/testctl.ys | `make netlists` |
+| cells after synthesis | 59, of which 11 flip-flops | syn/testctl.ys | `make netlists` |
 | logic.failures | 0 | RTL and netlist | `make logic` |
 | logic.unknown_outputs | 0 | RTL and netlist | `make logic` |
 | flow.violations | 0 | | `make flow` |
-| flow.setup_slack_ns | 13.99 ns | slow, 14.55 ns at fast | `make flow` |
-| flow.hold_slack_ns | 0.21 ns | fast and the flow report, 0.70 ns at slow | `make flow` |
-| routed instances | 123 | | `make flow` |
+| flow.setup_slack_ns | 13.47 ns | slow, 14.38 ns at fast | `make flow` |
+| flow.hold_slack_ns | 0.29 ns | fast and the flow report, 0.99 ns at slow | `make flow` |
+| routed instances | 109 | | `make flow` |
 
-The three commands ran one after the other, with no uncommitted change, at commit 5fc67c6 on 2026-12-26, from 02:22 to 02:30 UTC. The routed instances are the 25 flip-flops, 39 logic cells, 18 repair buffers, 9 clock buffers, one clock inverter and 31 tap cells. The README's table still gives the sign-off run at commit bb011f5, which predates G2. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
+The three commands ran one after the other at commit 2f79945 on 2026-12-26. The routed instances are the 11 flip-flops, 43 logic cells, 3 inverters, 17 repair buffers, 10 clock buffers and 25 tap cells. The earlier version, which shifted the whole frame into an 18-bit register, had 25 flip-flops and 65 cells, and the transistor benches spent most of their time in its cells. The README's table still gives the sign-off run at commit bb011f5, which predates G2. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
