@@ -34,7 +34,7 @@ test: deps netlists
 # with the core as drawn, so the layout is built first
 function: deps netlists layout
 	signoff sim signoff/amprailgain.toml function --corner tt
-	@grep '^gain [1248]:' build/signoff/amprailgain.sim.function/spec/function/tt/run.log
+	@grep -E '^gain [1248] segment|^gain_err_pct' build/signoff/amprailgain.sim.function/spec/function/tt/run.log
 
 # both configurations: the whole amplifier with its core extracted, then the core alone
 signoff: deps netlists layout
