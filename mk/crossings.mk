@@ -1,6 +1,6 @@
 # crossings of the corners, run outside CI; results are committed, misses too
 
-CROSSINGS_BENCHES := gm openloop startup function fb_string testmux
+CROSSINGS_BENCHES := gm openloop startup function fb_string testmux subunity
 CROSSINGS_RUN := signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) --out build/crossings
 
 .PHONY: crossings
