@@ -77,6 +77,18 @@ def column(vectors, name, path="data"):
     return vectors[name]
 
 
+def named_pair(text, form):
+    """NAME, first, second from a command-line text NAME=FIRST,SECOND; form names the fields."""
+    name, _, values = text.partition("=")
+    parts = values.split(",")
+    if not name or len(parts) != 2:
+        raise MeasurementError(f"{text!r} is not {form}")
+    try:
+        return name, float(parts[0]), float(parts[1])
+    except ValueError:
+        raise MeasurementError(f"{text!r} has a value that is not a number") from None
+
+
 def bench_file(path, default_name):
     """The file given, or the bench's own file in $SIGNOFF_DIR."""
     if path is not None:

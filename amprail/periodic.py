@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from amprail import MeasurementError, column, read_wrdata
+from amprail import MeasurementError, column, named_pair, read_wrdata
 from amprail.worst import worst
 
 # the output must have stayed inside the band over this long before the window ends
@@ -49,19 +49,10 @@ def periodic_settling(t, y, change, period, window, tolerance):
 
 
 def _changes(texts):
-    changes = []
-    for text in texts:
-        name, _, values = text.partition("=")
-        parts = values.split(",")
-        if not name or len(parts) != 2:
-            raise MeasurementError(f"change {text!r} is not NAME=TIME,GAIN")
-        try:
-            time, gain = float(parts[0]), float(parts[1])
-        except ValueError:
-            raise MeasurementError(f"change {text!r} has a value that is not a number") from None
+    changes = [named_pair(text, "NAME=TIME,GAIN") for text in texts]
+    for name, _, gain in changes:
         if gain == 0:
-            raise MeasurementError(f"change {text!r} has a gain of zero")
-        changes.append((name, time, gain))
+            raise MeasurementError(f"change {name} has a gain of zero")
     return changes
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from amprail import MeasurementError, column, read_wrdata
+from amprail import MeasurementError, column, named_pair, read_wrdata
 from amprail.worst import worst
 
 # final and initial levels are averages over this long before the window ends
@@ -93,18 +93,7 @@ def slew_rate(t, y, edge, end, low=0.2, high=0.8):
 
 
 def _edges(texts):
-    edges = []
-    for text in texts:
-        name, _, times = text.partition("=")
-        parts = times.split(",")
-        if not name or len(parts) != 2:
-            raise MeasurementError(f"edge {text!r} is not NAME=EDGE,END")
-        try:
-            edge, end = float(parts[0]), float(parts[1])
-        except ValueError:
-            raise MeasurementError(f"edge {text!r} has a time that is not a number") from None
-        edges.append((name, edge, end))
-    return edges
+    return [named_pair(text, "NAME=EDGE,END") for text in texts]
 
 
 def main(argv=None):
