@@ -77,6 +77,19 @@ def column(vectors, name, path="data"):
     return vectors[name]
 
 
+def checked_record(t, y):
+    """t and y as float arrays, after checking they are one rising, finite record."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 4:
+        raise MeasurementError("time and signal must be equal one-dimensional records")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasurementError("nan or inf in the record")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time must rise")
+    return t, y
+
+
 def named_pair(text, form):
     """NAME, first, second from a command-line text NAME=FIRST,SECOND; form names the fields."""
     name, _, values = text.partition("=")

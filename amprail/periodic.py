@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from amprail import MeasurementError, column, named_pair, read_wrdata
+from amprail import MeasurementError, checked_record, column, named_pair, read_wrdata
 from amprail.worst import worst
 
 # the output must have stayed inside the band over this long before the window ends
@@ -22,14 +22,7 @@ def periodic_settling(t, y, change, period, window, tolerance):
     The record must run to change + window + period, and y must have stayed in
     the band over the last microsecond of the window.
     """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 4:
-        raise MeasurementError("time and signal must be equal one-dimensional records")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasurementError("nan or inf in the record")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time must rise")
+    t, y = checked_record(t, y)
     if not (period > 0 and window > QUIET_S and tolerance > 0):
         raise MeasurementError("period, window and tolerance must be positive, "
                                f"and the window longer than {1e6 * QUIET_S:g} us")

@@ -5,28 +5,16 @@ import sys
 
 import numpy as np
 
-from amprail import MeasurementError, column, named_pair, read_wrdata
+from amprail import MeasurementError, checked_record, column, named_pair, read_wrdata
 from amprail.worst import worst
 
 # final and initial levels are averages over this long before the window ends
 AVERAGE_S = 1e-6
 
 
-def _checked(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 4:
-        raise MeasurementError("time and signal must be equal one-dimensional records")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasurementError("nan or inf in the record")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time must rise")
-    return t, y
-
-
 def average(t, y, start, stop):
     """Time average of y over [start, stop], by the trapezoid rule."""
-    t, y = _checked(t, y)
+    t, y = checked_record(t, y)
     # a window that ends at the stop time may pass the last point by rounding
     if t[-1] < stop <= t[-1] + 1e-9 * (t[-1] - t[0]):
         stop = t[-1]
@@ -54,7 +42,7 @@ def settling(t, y, edge, end, tolerance):
     The signal must have stayed inside the band over the last microsecond,
     or it has not settled within the window.
     """
-    t, y = _checked(t, y)
+    t, y = checked_record(t, y)
     initial, final = step_levels(t, y, edge, end)
     step = final - initial
     if abs(step) == 0:
@@ -73,7 +61,7 @@ def settling(t, y, edge, end, tolerance):
 
 def slew_rate(t, y, edge, end, low=0.2, high=0.8):
     """Slew rate in V/s between the low and high shares of the step, positive both ways."""
-    t, y = _checked(t, y)
+    t, y = checked_record(t, y)
     initial, final = step_levels(t, y, edge, end)
     step = final - initial
     if abs(step) == 0:
