@@ -53,17 +53,17 @@ The bench runs the whole amprailgain (extracted core, synthesised testctl) and t
 
 | Corner | Transistors (kHz) | Model (kHz) | Error (%) | Worst level |
 |---|---|---|---|---|
-| tt | 402.7 | 395.5 | 1.78 | VREF + 0.65 V |
-| ss_cold | 276.0 | 272.7 | 1.20 | VREF + 0.65 V |
-| ff_hot | 567.7 | 565.8 | 1.90 | VREF + 0.65 V |
+| tt | 410.6 | 420.1 | 2.31 | VREF + 0.65 V |
+| ss_cold | 283.8 | 288.7 | 1.87 | VREF + 0.65 V |
+| ff_hot | 569.3 | 603.6 | 6.01 | VREF + 0.65 V |
 
-These come from `signoff sim signoff/amprailgain.toml model --corner CORNER -j 1` at commit 7943286 on 2026-12-25, and the runs that `make thd-sweep` made at commit e56856f read the same figures. The whole bench takes about 75 s at one corner on one core.
+These come from the fits that `make thd-sweep` ran (`signoff sim signoff/amprailgain.toml model --corner CORNER --samples 0 -j 1`) at commit d3b548d on 2026-12-26, with the gain-boosted input stage. The same fits read the model's open-loop gain at the full-scale peaks as 97.98 to 117.81 dB. The whole bench takes about 75 s at one corner on one core.
 
 The method was first tried on the model itself with hand-chosen parameters (tests/test_model_fit.py): with a single dominant pole, the bandwidth at gain 8 is gm0/(2 pi cc) times the share of OUT that reaches INN, 1/8 + 7/8 x 100/8100 because VREF moves through its 100 Ohm, which is 648.4 kHz for gm0 = 450 uS and cc = 15 pF. The bench's deck reads it within 1 % at all three levels.
 
 ## Bandwidth row
 
-The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at least 224 kHz. A single pole there droops the gain by 0.1 % at 10 kHz, the top of the signal band, which is a tenth of the function row's 1 % gain error. The nominal circuit has 22 % margin at ss_cold (272.7 kHz), 77 % at tt and 153 % at ff_hot. The planted fault tests/faults/miller_doubled.patch draws both Miller capacitors at twice their area, and the model then reads 188.6 kHz at tt and 132.0 kHz at ss_cold.
+The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at least 224 kHz. A single pole there droops the gain by 0.1 % at 10 kHz, the top of the signal band, which is a tenth of the function row's 1 % gain error. In the runs above the nominal circuit has 29 % margin at ss_cold (288.7 kHz), 88 % at tt and 169 % at ff_hot. The planted fault tests/faults/miller_doubled.patch draws both Miller capacitors at twice their area, and the model then read 188.6 kHz at tt and 132.0 kHz at ss_cold at commit 7943286, before the gain-boosted input stage; those two figures were not read again.
 
 ## THD sweeps
 
@@ -71,7 +71,7 @@ The project row model_bandwidth_gain8 holds the model's gain-8 bandwidth to at l
 
 ![THD of the model against frequency](thd_sweep.png)
 
-In the model the distortion comes from its nonlinear terms (the output headroom, the class-AB split, gm over common mode and the first stage's tanh), divided by the loop gain. It therefore rises by about 6 dB for each doubling of gain or frequency. At the CI point the model reads 5.3 to 5.8 dB lower THD than the transistors at all three corners (-82.2 against -76.9 dB at tt). The likely cause is the transistors' offset moving with common mode as the input moves between the N and P pairs: at tt the follower's DC error in benches/model/gm_cm.sp varies by about 70 uV over the 1.3 Vpp swing, the same order as the harmonics at -77 dB (about 90 uV). This was not checked further. The model has such a step as vosstep but the fit leaves it at 0, so the sweeps should be read as about 5 dB optimistic.
+In the model the distortion comes from its nonlinear terms (the output headroom, the class-AB split, gm over common mode and the first stage's tanh), divided by the loop gain. It therefore rises by about 6 dB for each doubling of gain or frequency. At the CI point the model reads 7.2 to 15.8 dB lower THD than the transistors (-86.8 against -75.1 dB at tt, in the runs of `make thd-sweep` at commit d3b548d). Before the input stage was gain-boosted the gap was 5.3 to 5.8 dB (-82.2 against -76.9 dB at tt, commit e56856f). The boosters raised the fitted open-loop gain at the full-scale peaks, so the model's headroom term now distorts less, while the transistors' THD moved by less than 2 dB. That points at a source that the model lacks. The likely one is the transistors' offset moving with common mode as the input moves between the N and P pairs: at tt the follower's DC error in benches/model/gm_cm.sp varied by about 70 uV over the 1.3 Vpp swing (read before the boosters), the same order as the harmonics at -75 dB (about 110 uV). This was not checked further. The model has such a step as vosstep but the fit leaves it at 0, so the sweeps should be read as 7 to 16 dB optimistic.
 
 ## What the model leaves out
 
