@@ -26,8 +26,8 @@ nfet MNC2     120   1     6    Y2     GN2    FB2    VSS
 
 # booster of MPC2
 #    name      W     L    nf   D      G      S      B      Vt
-nfet MAP1     2     1     2    DPA    FT1    SAP    VSS    svt
-nfet MAP2     2     1     2    DPB    FT2    SAP    VSS    svt
+nfet MAP1     8     4     2    DPA    FT1    SAP    VSS    svt
+nfet MAP2     8     4     2    DPB    FT2    SAP    VSS    svt
 nfet MAPT     44    8     4    SAP    VBN    VSS    VSS
 pfet MAPD1    4     1     1    DPA    DPA    VDD    VDD
 pfet MAPD2    4     1     1    DPB    DPB    VDD    VDD
@@ -219,9 +219,11 @@ row comparison_n n {
          -MCNA MCNA MCNB MCNB MCNA -MCNA MVC MPA MFPA MF2 -MSN MSN MSP -MSP}
 }
 # The NMOS half of MPC2's booster takes the nearest substrate row with room.
+# MAPM1 and MAPM2 go without dummies: with them this row would be the widest
+# and move every lane.
 row dividers_a n {
     VSS {RSR2 RSR1 RVC RDEG}
-    VSS {-MAP1 MAP1 MAP2 MAP2 MAP1 -MAP1 MAPT -MAPM1 MAPM1 MAPM2 -MAPM2}
+    VSS {-MAP1 MAP1 MAP2 MAP2 MAP1 -MAP1 MAPT MAPM1 MAPM2}
 }
 row dividers_b n {
     VSS {RST2 RST1 RPO}

@@ -194,13 +194,15 @@ sit in triode there.
 The current-mirror OTA keeps the input drains on the diodes whatever
 GP2 must be, 0.79 V at ss_cold to 1.35 V at ff_hot. A five-transistor
 OTA left its inputs in triode at ss_cold.
-Tail 44/8 from VBN, about 4 uA at tt. The inputs are small (2/1) so
-that 4 uA slews GP2 back quickly after a full-scale step while the
-unity-gain frequency stays at 7.9 to 10 MHz, above the main loop's
+Tail 44/8 from VBN, about 4 uA at tt. The inputs are 8/4 in two fingers,
+64 um2 a pair: at 2/1 their 1/f noise, through the conductance at FT2,
+doubled the amplifier's input noise at 1 kHz. W/L stays 2, so gm and the
+booster's unity-gain frequency stay at 8.8 to 11 MHz, above the main loop's
 closed-loop bandwidth at gain 1 (2.8 to 4 MHz) and below its output
 pole (16 MHz at ss_cold, from gm of the output pair over 10 pF).
 MAPM1 and MAPM2 see the largest VDS difference from their diodes,
-and L = 4 holds the systematic offset to 1 to 8 mV. DC gain 25 to 34 dB.} 2520 -1200 0 0 0.2 0.2 {}
+and L = 4 holds the systematic offset to 1 to 8 mV. DC gain 26 to 35 dB,
+phase margin 67 to 69 degrees (scratch loop-gain deck, CM 0.9 V, OUT 0.1 V).} 2520 -1200 0 0 0.2 0.2 {}
 N 1780 -1120 1920 -1120 {lab=VDD}
 N 1920 -1120 2220 -1120 {lab=VDD}
 N 2220 -1120 2360 -1120 {lab=VDD}
@@ -240,8 +242,8 @@ N 2290 -1000 2220 -1000 {lab=DPB}
 C {devices/lab_wire.sym} 2230 -1000 0 1 {name=l35 lab=DPB}
 N 2220 -1020 2220 -1000 {lab=DPB}
 N 2220 -1000 2220 -970 {lab=DPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -940 0 0 {name=MAP1 L=1 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 -940 0 1 {name=MAP2 L=1 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -940 0 0 {name=MAP1 L=4 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -940 0 1 {name=MAP2 L=4 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1880 -940 1850 -940 {lab=FT1}
 C {devices/lab_pin.sym} 1850 -940 0 0 {name=l36 lab=FT1}
 N 2260 -940 2290 -940 {lab=FT2}
