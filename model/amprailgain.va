@@ -51,7 +51,7 @@ module amprailgain(VDD, VSS, INP, VREF, OUT, G1, G0, CSN, SCK, SDI, RSTN, ATEST,
 
   // range below unity: RF with its gate and capacitor, RIN at 2 to 16 RF,
   // the bypass from INP to INA and the gate that holds INA at VREF
-  parameter real rf = 57.5e3 from (0:inf);
+  parameter real rf = 61e3 from (0:inf);
   parameter real cf = 2.5e-12 from [0:inf);
   parameter real rbypass = 300.0 from (0:inf);
   parameter real rvref = 200.0 from (0:inf);

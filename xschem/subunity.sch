@@ -29,10 +29,10 @@ T {Feedback resistor RF, its gate and CF} 400 -1180 0 0 0.3 0.3 {}
 T {Estimated wire loads} 1400 -560 0 0 0.3 0.3 {}
 T {Local inverter} 1400 -200 0 0 0.3 0.3 {}
 T {RIN
-Sixteen res_high_po_2p85 units of L = 503 um, 57.5 kOhm each at tt, the unit of RF too.
+Sixteen res_high_po_2p85 units of L = 535 um, 61 kOhm each at tt, the unit of RF too.
 rinK sits K units below INP. The taps at 2, 4, 8 and 16 units give -1/2, -1/4, -1/8 and -1/16.
-RF is 57.5 rather than 50 kOhm, so the input resistance at -1/2 stays above 100 kOhm at ff_hot,
-where res_high_po is 11.6 % low. At 2.85 um the worst ratio error of 30 seeds is 0.23 %.} 380 -740 0 0 0.2 0.2 {}
+RF is 61 rather than 50 kOhm, so the input resistance at -1/2 stays above 100 kOhm at ff_hot
+with -20 C (102.6 kOhm), where res_high_po is 16 % low. At 2.85 um the worst ratio error of 30 seeds is 0.22 %.} 380 -740 0 0 0.2 0.2 {}
 T {Tap gates and MF
 Fingers of nfet_01v8_lvt 2/0.5, 8, 4, 2 and 1 of them from -1/2 to -1/16 and 16 in MF, so each gate
 is the same share of its path (0.8 % at ss_cold) and the share cancels in the ratio. The gates sit at
@@ -103,11 +103,11 @@ C {devices/lab_pin.sym} -960 -660 0 1 {name=l16 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -780 -620 0 1 {name=l17 sig_type=std_logic lab=INA}
 N -780 -1100 -160 -1100 {lab=INP}
 N -160 -1100 -160 -1070 {lab=INP}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -1040 0 0 {name=RI1 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -1040 0 0 {name=RI1 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -1040 0 0 {name=l18 sig_type=std_logic lab=VSS}
 N -160 -1010 -160 -990 {lab=rin1}
 C {devices/lab_wire.sym} -160 -1000 0 0 {name=l19 sig_type=std_logic lab=rin1}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -960 0 0 {name=RI2 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -960 0 0 {name=RI2 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -960 0 0 {name=l20 sig_type=std_logic lab=VSS}
 N -160 -930 -160 -920 {lab=rin2}
 N -160 -920 -160 -910 {lab=rin2}
@@ -117,11 +117,11 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -950 0 0 {name=MT2 L=0.5 W=16 nf=8 mult=1
 C {devices/lab_pin.sym} 80 -950 0 0 {name=l22 sig_type=std_logic lab=RSEL0}
 C {devices/lab_pin.sym} 120 -950 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 120 -980 260 -980 {lab=INN}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -880 0 0 {name=RI3 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -880 0 0 {name=RI3 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -880 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N -160 -850 -160 -830 {lab=rin3}
 C {devices/lab_wire.sym} -160 -840 0 0 {name=l25 sig_type=std_logic lab=rin3}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -800 0 0 {name=RI4 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -800 0 0 {name=RI4 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -800 0 0 {name=l26 sig_type=std_logic lab=VSS}
 N -160 -770 -160 -760 {lab=rin4}
 N -160 -760 -160 -750 {lab=rin4}
@@ -131,19 +131,19 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -790 0 0 {name=MT4 L=0.5 W=8 nf=4 mult=1 
 C {devices/lab_pin.sym} 80 -790 0 0 {name=l28 sig_type=std_logic lab=RSEL1}
 C {devices/lab_pin.sym} 120 -790 0 1 {name=l29 sig_type=std_logic lab=VSS}
 N 120 -820 260 -820 {lab=INN}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -720 0 0 {name=RI5 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -720 0 0 {name=RI5 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -720 0 0 {name=l30 sig_type=std_logic lab=VSS}
 N -160 -690 -160 -670 {lab=rin5}
 C {devices/lab_wire.sym} -160 -680 0 0 {name=l31 sig_type=std_logic lab=rin5}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -640 0 0 {name=RI6 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -640 0 0 {name=RI6 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -640 0 0 {name=l32 sig_type=std_logic lab=VSS}
 N -160 -610 -160 -590 {lab=rin6}
 C {devices/lab_wire.sym} -160 -600 0 0 {name=l33 sig_type=std_logic lab=rin6}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -560 0 0 {name=RI7 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -560 0 0 {name=RI7 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -560 0 0 {name=l34 sig_type=std_logic lab=VSS}
 N -160 -530 -160 -510 {lab=rin7}
 C {devices/lab_wire.sym} -160 -520 0 0 {name=l35 sig_type=std_logic lab=rin7}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -480 0 0 {name=RI8 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -480 0 0 {name=RI8 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -480 0 0 {name=l36 sig_type=std_logic lab=VSS}
 N -160 -450 -160 -440 {lab=rin8}
 N -160 -440 -160 -430 {lab=rin8}
@@ -153,35 +153,35 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -470 0 0 {name=MT8 L=0.5 W=4 nf=2 mult=1 
 C {devices/lab_pin.sym} 80 -470 0 0 {name=l38 sig_type=std_logic lab=RSEL2}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l39 sig_type=std_logic lab=VSS}
 N 120 -500 260 -500 {lab=INN}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -400 0 0 {name=RI9 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -400 0 0 {name=RI9 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -400 0 0 {name=l40 sig_type=std_logic lab=VSS}
 N -160 -370 -160 -350 {lab=rin9}
 C {devices/lab_wire.sym} -160 -360 0 0 {name=l41 sig_type=std_logic lab=rin9}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -320 0 0 {name=RI10 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -320 0 0 {name=RI10 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -320 0 0 {name=l42 sig_type=std_logic lab=VSS}
 N -160 -290 -160 -270 {lab=rin10}
 C {devices/lab_wire.sym} -160 -280 0 0 {name=l43 sig_type=std_logic lab=rin10}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -240 0 0 {name=RI11 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -240 0 0 {name=RI11 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -240 0 0 {name=l44 sig_type=std_logic lab=VSS}
 N -160 -210 -160 -190 {lab=rin11}
 C {devices/lab_wire.sym} -160 -200 0 0 {name=l45 sig_type=std_logic lab=rin11}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -160 0 0 {name=RI12 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -160 0 0 {name=RI12 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -160 0 0 {name=l46 sig_type=std_logic lab=VSS}
 N -160 -130 -160 -110 {lab=rin12}
 C {devices/lab_wire.sym} -160 -120 0 0 {name=l47 sig_type=std_logic lab=rin12}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 -80 0 0 {name=RI13 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 -80 0 0 {name=RI13 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -80 0 0 {name=l48 sig_type=std_logic lab=VSS}
 N -160 -50 -160 -30 {lab=rin13}
 C {devices/lab_wire.sym} -160 -40 0 0 {name=l49 sig_type=std_logic lab=rin13}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 0 0 0 {name=RI14 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 0 0 0 {name=RI14 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 0 0 0 {name=l50 sig_type=std_logic lab=VSS}
 N -160 30 -160 50 {lab=rin14}
 C {devices/lab_wire.sym} -160 40 0 0 {name=l51 sig_type=std_logic lab=rin14}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 80 0 0 {name=RI15 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 80 0 0 {name=RI15 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 80 0 0 {name=l52 sig_type=std_logic lab=VSS}
 N -160 110 -160 130 {lab=rin15}
 C {devices/lab_wire.sym} -160 120 0 0 {name=l53 sig_type=std_logic lab=rin15}
-C {sky130_fd_pr/res_high_po_2p85.sym} -160 160 0 0 {name=RI16 L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -160 160 0 0 {name=RI16 L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 160 0 0 {name=l54 sig_type=std_logic lab=VSS}
 N -160 190 -160 200 {lab=rin16}
 N -160 200 120 200 {lab=rin16}
@@ -195,7 +195,7 @@ N 600 -1100 600 -1060 {lab=OUT}
 N 600 -1060 600 -1030 {lab=OUT}
 N 600 -1060 820 -1060 {lab=OUT}
 N 820 -1060 820 -1030 {lab=OUT}
-C {sky130_fd_pr/res_high_po_2p85.sym} 600 -1000 0 0 {name=RF L=503 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 -1000 0 0 {name=RF L=535 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -1000 2 0 {name=CF model=cap_mim_m3_1 W=25 L=25 MF=2 spiceprefix=X}
 N 600 -970 600 -940 {lab=rf_foot}
