@@ -33,7 +33,7 @@ The control lines come from testctl's kit cells, powered from VDD. In the first 
 
 ### RIN and RF
 
-RIN and RF are made of one unit, res_high_po_2p85 with L = 503 um, 57.5 kOhm at tt. RF is one unit. RIN is a string of sixteen from INP, and the net rinK sits K units below INP, so the taps rin2, rin4, rin8 and rin16 give -1/2, -1/4, -1/8 and -1/16. The resistor corners and temperature move every unit together, so the ratio holds. With RF at 50 kOhm the input resistance at -1/2 was 88 kOhm at ff_hot, where res_high_po is 11.6 % low. At 57.5 kOhm it is 101 kOhm there. RF in parallel with RIN is then 38 to 54 kOhm at tt.
+RIN and RF are made of one unit, res_high_po_2p85 with L = 535 um, 61 kOhm at tt. RF is one unit. RIN is a string of sixteen from INP, and the net rinK sits K units below INP, so the taps rin2, rin4, rin8 and rin16 give -1/2, -1/4, -1/8 and -1/16. The resistor corners and temperature move every unit together, so the ratio holds. With RF at 50 kOhm the input resistance at -1/2 was 88 kOhm at ff_hot, where res_high_po is 11.6 % low. At L = 503 um (57.5 kOhm) it was 101 kOhm at ff_hot but 96.5 kOhm at ff_hot with -20 C, where the resistors are 16 % low. At L = 535 um it is 107 kOhm at ff_hot and 102.6 kOhm at ff_hot with -20 C. RF in parallel with RIN is then 41 to 58 kOhm at tt.
 
 The kit gives a unit's body a mismatch sigma of 2.06 % over the square root of its area in square microns, 0.054 % for this unit. Mismatch of the resistors sets most of the 30-seed ratio error below.
 
@@ -126,31 +126,30 @@ The method was first run on a copy of the deck outside the repository with subun
 
 ## Results
 
-Made with `make netlists` and then `signoff sim signoff/amprailgain.toml subunity --corner C -j 2` for C = tt, ss_cold and ff_hot, at commit bc7ae12 on 2026-12-26. Each run also ran the 30 seeds of the ratio row.
+Made with `make netlists` and then `signoff sim signoff/amprailgain.toml subunity -j 4 --out /tmp/sub_all` (all three corners, each with the 30 seeds of the ratio row), at commit 10c6426 on 2026-12-26.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio_err_pct | 0.0058 | 0.036 | 0.0047 |
-| ratio_err_pct, worst of 30 seeds | 0.188 | 0.231 | 0.184 |
-| rin_half_kohm | 115.4 | 128.5 | 101.1 |
-| rf_path_kohm | 57.70 | 64.24 | 51.00 |
+| ratio_err_pct | 0.0051 | 0.032 | 0.0043 |
+| ratio_err_pct, worst of 30 seeds | 0.182 | 0.219 | 0.178 |
+| rin_half_kohm | 122.7 | 136.6 | 107.5 |
+| rf_path_kohm | 61.34 | 68.28 | 54.22 |
 | vref_gate_ohm | 158 | 386 | 115 |
 | bypass_ohm | 239 | 718 | 164 |
 | bypass_worst_inp_v | 1.100 | 0.881 | 1.391 |
 | inp_leak_na | 0.017 | 0.015 | 0.055 |
 | inn_leak_na | 0.0094 | 0.0076 | 0.079 |
 
-The worst seed is the same draw at every corner. The sigma of ratio_err_pct over the seeds is 0.034 % at tt and 0.041 % at ss_cold.
+The worst seed is the same draw at every corner. The sigma of ratio_err_pct over the seeds is 0.033 % at tt and ff_hot and 0.040 % at ss_cold.
 
-Three crossings were run with `--at`. At ff_hot with VDD = 1.62 V the ratio error is 0.018 % and the VREF gate 220 Ohm. At ss_cold with the temperature at 85 C the bypass is 411 Ohm. At ff_hot with the temperature at -20 C the resistors are at their lowest, and the input resistance at -1/2 falls to 96.5 kOhm.
+Three crossings were run with `--at` at commit bc7ae12, with L = 503 um units. At ff_hot with VDD = 1.62 V the ratio error was 0.018 % and the VREF gate 220 Ohm. At ss_cold with the temperature at 85 C the bypass was 411 Ohm. Neither depends on the unit's length. At ff_hot with the temperature at -20 C the resistors are at their lowest, and the input resistance at -1/2 is 102.6 kOhm with the L = 535 um units (`--corner ff_hot --at temp=-20 --samples 0`, commit 10c6426; 96.5 kOhm with the earlier units).
 
-In the scratch loop-gain deck, subunity in the first range lowered the phase margin by at most 0.5 degrees. At gain 1 it went from 81.2 to 80.7 degrees at ss_cold and from 72.7 to 72.5 at ff_hot, and at gain 2 from 66.9 to 66.5 at ff_hot.
+In the scratch loop-gain deck, subunity in the first range lowered the phase margin by at most 0.5 degrees. At gain 1 it went from 81.2 to 80.7 degrees at ss_cold and from 72.7 to 72.5 at ff_hot, and at gain 2 from 66.9 to 66.5 at ff_hot. That run had the L = 503 um units.
 
 ## Open points
 
-- The whole circuit in the second range (gain error, THD, settling after a range change, the stability row on the extracted core) has not been run with this leaf. The phase margins above come from the scratch deck described under CF, on the schematic core.
-- The second-range stability bench has to break the load's path through VREF as well, or return the load to an ideal VDD/2, since INA sits at VREF.
-- The input resistance at -1/2 is under 100 kOhm at the crossing of low resistors and -20 C. RF of 60 kOhm would cover it, at some cost in phase margin.
+- The whole-circuit figures of the second range (gain error, THD, settling after a range change, phase margin and bandwidth on the extracted core) come from the sign-off rows subunity_gain, subunity_thd, range_change, subunity_margin and subunity_bandwidth, whose figures are in the README's table. Before the units grew to L = 535 um, subunity_stability at ff_hot read 61.6 degrees, and 62.8 degrees after, with 710 kHz of bandwidth (`signoff sim signoff/amprailgain.toml subunity_stability --corner ff_hot` on the schematics of commit 10c6426).
+- The CF table above comes from the scratch deck with the L = 503 um units and was not run again.
 - The bypass noise was not simulated. At 718 Ohm it is 3.4 nV/rtHz at most, against 22.9 nV/rtHz of the amplifier at gain 8.
-- Charge injection of the gates and the transition between ranges were not simulated.
+- Charge injection of the gates was not simulated on its own. The range_change row covers the transition between ranges on the whole circuit.
 - The bench runs the block alone. The leakage of fb_string's open gates into INN in the second range belongs to that block and the whole circuit.
