@@ -243,7 +243,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - Series switches in each string, matched between the two dividers, and INT pulled to VSS, in the shutdown mode.
      - Shutdown is not built in this release; its rows will cover the case.
    * - R47
-     - A high source resistance at an amplifier input couples through the pairs' gate capacitance into the feedback factor: in the inverting range INN sees RF in parallel with RIN, 38 to 54 kOhm.
+     - A high source resistance at an amplifier input couples through the pairs' gate capacitance into the feedback factor: in the inverting range INN sees RF in parallel with RIN, 41 to 58 kOhm at tt.
      - serious
      - A capacitor of about 2.5 pF across RF cancels the pole, and the VREF gate at INA is 1 kOhm or less.
      - row subunity_margin at every gain of the range and every corner, by double injection at the amplifier's output with the load past the break, since the load current into VREF is a second path around the amplifier in this range.

@@ -35,7 +35,7 @@ At gain 8 the input stays within 0.1 V of VREF for OUT to stay in range, so the 
 
 ## Gain range below unity
 
-With G2 high the amplifier inverts: OUT - VREF = -(INP - VREF)/2, /4, /8 or /16, so the back end must negate its code in this range. The amplifier's non-inverting input is then held at VREF, RF (about 57.5 kOhm) returns OUT to INN, and INP drives INN through 2, 4, 8 or 16 times RF. The input pairs stay at VREF whatever INP does, so INP may swing over the whole supply range, no transition between the pairs reaches the signal, and a 1.3 Vpp artefact is as clean as a small one. Every tap of the gain string is open. The input resistance is that of RIN, 100 kOhm or more at -1/2 and twice as much at each lower gain (table below), so a high-impedance source adds to the gain error in this range.
+With G2 high the amplifier inverts: OUT - VREF = -(INP - VREF)/2, /4, /8 or /16, so the back end must negate its code in this range. The amplifier's non-inverting input is then held at VREF, RF (about 61 kOhm at tt) returns OUT to INN, and INP drives INN through 2, 4, 8 or 16 times RF. The input pairs stay at VREF whatever INP does, so INP may swing over the whole supply range, no transition between the pairs reaches the signal, and a 1.3 Vpp artefact is as clean as a small one. Every tap of the gain string is open. The input resistance is that of RIN, 100 kOhm or more at -1/2 and twice as much at each lower gain (table below), so a high-impedance source adds to the gain error in this range. The subunity bench reads 122.7, 136.6 and 107.5 kOhm at -1/2 at tt, ss_cold and ff_hot, and 102.6 kOhm at ff_hot with -20 C, where the resistors are lowest (doc/subunity.md); the whole-circuit bench prints it as input_resistance_kohm.
 
 | G2 G1 G0 | Gain | Input resistance |
 |---|---|---|
@@ -127,7 +127,7 @@ The curves are drawn by committed scripts from the runs named in their footers.
 
 ![closed-loop response at each gain](datasheet_closedloop.png)
 
-![THD against frequency at each gain, from the model, which reads about 5 dB below the transistors at the CI point (doc/model.md)](thd_sweep.png)
+![THD against frequency at each gain, from the model, which reads 7 to 16 dB below the transistors at the CI point (doc/model.md)](thd_sweep.png)
 
 ![input-referred noise density at gain 8](datasheet_noise.png)
 
@@ -183,5 +183,6 @@ The symbol's netlist is a `.include` of spice/amprailgain.spice, so the folder o
 - Mismatch is sampled with 30 fixed seeds, at the three corners for the rows that name them and at tt for the others, so the tails of the distributions are estimates.
 - Temperature and supply are judged at the three corners and, outside CI, at the crossings in crossings/results.md. Intermediate points are not simulated.
 - ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point. Noise in test mode and the effect of SCK activity on OUT are not measured.
+- There is no shutdown pin. The shutdown mode of the architecture (PD) is not built in this release, so the amplifier draws its full supply current whenever VDD is up.
 - ESD, pads, package and substrate coupling from other blocks are outside this IP.
 - The model covers the amplifier in normal operation at one corner per fit. It does not model the test logic, mismatch other than an offset, or temperature apart from its fitted corner.

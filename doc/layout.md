@@ -1,6 +1,6 @@
 # Core layout
 
-The core cell holds the two xschem leaves input_stage and gm_loop in one drawn cell, so the input pairs, their tails and the constant-gm loop's monitors, replicas and mirrors can share common centroids. The input stage includes the two boosters, small current-mirror amplifiers that drive the gates of the output cascodes MPC2 and MNC2 (GP2 and GN2). The cell is 318 um wide and 566 um tall, pins included, and holds every device of the two schematics except the five wire-load estimates (CWP, CWN, CWG, CWS, CWT). `make layout` runs layout/core.tcl in batch Magic, which writes build/layout/core.mag and core.gds, and it also writes the LVS schematic build/spice/core_lvs.spice. `make layout-png` redraws the picture below from the GDS.
+The core cell holds the two xschem leaves input_stage and gm_loop in one drawn cell, so the input pairs, their tails and the constant-gm loop's monitors, replicas and mirrors can share common centroids. The input stage includes the two boosters, small current-mirror amplifiers that drive the gates of the output cascodes MPC2 and MNC2 (GP2 and GN2). The cell is 348 um wide and 566 um tall, pins included, and holds every device of the two schematics except the five wire-load estimates (CWP, CWN, CWG, CWS, CWT). `make layout` runs layout/core.tcl in batch Magic, which writes build/layout/core.mag and core.gds, and it also writes the LVS schematic build/spice/core_lvs.spice. `make layout-png` redraws the picture below from the GDS.
 
 ![core layout](layout.png)
 
@@ -42,7 +42,7 @@ The input pairs sit next to the pins, which keeps INP and INN short. Each booste
 
 ## Matching
 
-In a one-dimensional ABBA the centres of both devices fall on the same point of the row. The replica and reference quads are two-row groups in which each device's two units sit diagonally across the quad, so the four centroids meet at its middle in x and in y. A two-row group puts the partners' units in swapped order in the second row, and both rows start the group at the same x, so the centroids coincide in x and in y. Every group has a dummy finger at each end of each row.
+In a one-dimensional ABBA the centres of both devices fall on the same point of the row. The replica and reference quads are two-row groups in which each device's two units sit diagonally across the quad, so the four centroids meet at its middle in x and in y. A two-row group puts the partners' units in swapped order in the second row, and both rows start the group at the same x, so the centroids coincide in x and in y. Every group but MAPM1/MAPM2 has a dummy finger at each end of each row.
 
 | Group | Arrangement | Unit |
 |---|---|---|
@@ -59,9 +59,11 @@ In a one-dimensional ABBA the centres of both devices fall on the same point of 
 | MNB, MNB2, MNB3, MNB4 | B B2 B3 B4 B2 B | half of MNB and MNB2 |
 | MPB, MPB2, MPB4 | B B2 B4 B2 B | half of MPB and MPB2 |
 | MNI/MRI, MPS1/MPS2, MPC1/MPC2, MNS1/MNS2, MNC1/MNC2, MFC3/MFC4 (around MKP3), MCTA/MCTB, MCCA/MCCB, MCBA/MCBB, MCNA/MCNB, MRPT1/MRPT2 | A B B A | half a device |
-| MAP1/MAP2, MAN1/MAN2 | A B B A | one finger |
+| MAP1/MAP2 (8/4 in two fingers), MAN1/MAN2 | A B B A | one finger |
 | MAPO1, MAPD1, MAPD2, MAPO2 and MANO1, MAND1, MAND2, MANO2 | O1 D1 D2 O2 | whole devices |
 | MRT1/MRT2, MSN/MSP, MAPM1/MAPM2, MANM1/MANM2 | side by side | one finger |
+
+MAPM1 and MAPM2 have no dummies. Since MAP1 and MAP2 grew to 8/4 for their 1/f noise, dummies there would make dividers_a the widest row, which moves the lane band. That happened once, and LVS failed (doc/failure_booster_noise.md).
 
 Every unit keeps the schematic's finger width W/nf, because the kit's models bin on finger width. MPC1 and MPC2 keep their A B B A although MPC2 is shorter (L = 1 against 2), so its units are narrower than MPC1's. The boosters need less matching than the main groups, because a booster's offset only moves FT2 against FT1, or FB2 against FB1, by a few millivolts.
 
@@ -117,4 +119,4 @@ All pins are m3 rectangles on the bottom edge, from y = -3 to -2 um, at the feet
 
 The gm bench simulates the extracted core with the output stage and bias of the same commit, in which the class-AB pair MAB1/MAB2 of output_stage was 40/0.5 and 3/1, not yet the 14/1 and 6/1 that MF1 and MF2 copy.
 
-The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` at the same commit, INP carries 229 fF, with gate tracks across both pair rows out to the monitors, INN 124 fF, INT 292 fF, X2 132 fF, Y2 61 fF and INTG 47 fF, with 21 fF between INP and INN. The booster outputs GP2 and GN2 carry 112 fF and 91 fF, small beside the gates of MPC2 (320 um2) and MNC2 (240 um2) that they drive.
+The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` at commit 10c6426, INP carries 235 fF, with gate tracks across both pair rows out to the monitors, INN 125 fF, INT 291 fF, X2 120 fF, Y2 60 fF and INTG 47 fF, with 24 fF between INP and INN. The booster outputs GP2 and GN2 carry 104 fF and 83 fF, small beside the gates of MPC2 (240 um2) and MNC2 (120 um2) that they drive. The whole cell's extracted capacitance is 15,707 fF, 74 % of it to VDD and VSS.
