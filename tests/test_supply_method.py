@@ -1,0 +1,75 @@
+"""The supply bench's reading on a stand-in amplifier with a known supply current.
+
+tests/cases/supply_standin.sp is an ideal follower whose VDD current peaks at
+a chosen common mode and moves by a chosen amount with its output current, so
+the worst current over the sweep and the load that gives it are known.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "tests" / "cases" / "supply_standin.sp"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def run(tmp_path, include, vdd=1.8, **params):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    body = (ROOT / "benches" / "supply.sp").read_text().splitlines()
+    settings = " ".join(f"{name}={value}" for name, value in params.items())
+    header = [f".param vdd={vdd}", f".include {include}"]
+    if settings:
+        header.append(f".param {settings}")
+    kept = [line for line in body[1:] if line != ".include spice/amprailgain.spice"]
+    assert len(kept) == len(body) - 2, "the bench no longer includes spice/amprailgain.spice"
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "run.sp").write_text("\n".join([body[0]] + header + kept) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    log = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log, re.M)}
+    levels = re.findall(r"^cm ([0-9.eE+-]+) V:", log, re.M)
+    return figures, [float(level) for level in levels], log
+
+
+def test_peak_with_capacitive_load_worst(tmp_path):
+    figures, levels, log = run(tmp_path, STANDIN, gload="-15u")
+    assert figures["idd_cap_ua"] == pytest.approx(360, abs=0.2), log[-2000:]
+    assert figures["cm_worst_cap_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["idd_load_ua"] == pytest.approx(345, abs=0.2)
+    assert figures["idd_ua"] == pytest.approx(360, abs=0.2)
+
+
+def test_peak_with_resistive_load_worst(tmp_path):
+    figures, _, log = run(tmp_path, STANDIN, gload="15u")
+    assert figures["idd_load_ua"] == pytest.approx(375, abs=0.2), log[-2000:]
+    assert figures["idd_cap_ua"] == pytest.approx(360, abs=0.2)
+    assert figures["idd_ua"] == pytest.approx(375, abs=0.2)
+
+
+def test_load_current_above_vref_taken_off(tmp_path):
+    # OUT at 1.35 V sources 45 uA into 10 kOhm to VREF, and that is the load's
+    figures, _, log = run(tmp_path, STANDIN, cmpeak=1.35)
+    assert figures["idd_load_ua"] == pytest.approx(360, abs=0.2), log[-2000:]
+    assert figures["cm_worst_load_v"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["idd_vref_ua"] == pytest.approx(300, abs=0.2)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_levels_cover_the_range(tmp_path, vdd):
+    _, levels, log = run(tmp_path, STANDIN, vdd=vdd)
+    assert levels[0] == pytest.approx(0.1, abs=1e-6), log[-2000:]
+    assert levels[-1] == pytest.approx(vdd - 0.1, abs=1e-6)
+    assert any(abs(level - vdd / 2) < 1e-6 for level in levels)
+    steps = [b - a for a, b in zip(levels, levels[1:])]
+    assert max(steps) <= 0.05 + 1e-6 and min(steps) > 0
+
+
+def test_missing_amplifier_gives_no_figure(tmp_path):
+    figures, _, _ = run(tmp_path, tmp_path / "absent.sp")
+    assert "idd_ua" not in figures
