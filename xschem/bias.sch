@@ -17,8 +17,9 @@ MSU3 pulls VBP down and VBN up. Once VBN is up,
 MSU2 holds SU within 30 mV of VSS and MSU3 is off
 (fA of leakage).} 560 260 0 0 0.18 0.18 {}
 T {Cascode gates} 960 -420 0 0 0.3 0.3 {}
-T {A PTAT drop s = IREF x 38 to 44 kOhm from the rail,
+T {A PTAT drop s = IREF/2 x 77 to 89 kOhm from the rail,
 then a replica of the cascode at its own density.
+Both branches run at IREF/2, since they only bias gates.
 The summing sources and sinks then sit s from their
 rail, which tracks their weak-inversion VDSAT:
 s is 0.14 V at ss_cold, 0.18 V at tt and 0.22 V
@@ -32,7 +33,7 @@ PMOS stack fits 1.62 V at ss_cold (VFP 0.16 V there).
 MFQ1 copies a summing source, so the floating
 current source MF1 carries half the branch.} 1360 260 0 0 0.18 0.18 {}
 T {Replica drive string} 1960 -420 0 0 0.3 0.3 {}
-T {About 5 uA, all 1.41 um wide: at 0.35 um the
+T {About 2.7 uA, all 1.41 um wide: at 0.35 um the
 mismatch of RS2 and RS4 and of their contact heads was
 the largest term of the gm error at the ends. VLDM is
 about 30 mV across RS4 and 2 % less across RS2: at
@@ -162,22 +163,22 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MSU3 L=1 W=1 nf=1 mult=1 mode
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=VBP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=VBN}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MCN1 L=4 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MCN1 L=4 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l23 lab=VBP}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l25 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MCN2 L=1 W=10.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MCN2 L=1 W=5.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l27 lab=VCN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1020 200 0 0 {name=RCN L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1020 200 0 0 {name=RCN L=76.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 1000 200 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -280 0 0 {name=RCP L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 -280 0 0 {name=RCP L=89 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1200 -280 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -180 0 0 {name=MCP2 L=1 W=28 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -180 0 0 {name=MCP2 L=1 W=14 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MCP1 L=4 W=25 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MCP1 L=4 W=12.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l33 lab=VBN}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l35 lab=VSS}
@@ -210,20 +211,20 @@ C {devices/lab_pin.sym} 1820 -70 0 1 {name=l53 lab=VFN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 120 0 0 {name=MFN1 L=0.5 W=6.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 150 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1820 120 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -280 0 0 {name=RS1 L=558.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -280 0 0 {name=RS1 L=1117.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2050 -310 0 1 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 2030 -280 0 0 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 2050 -230 0 1 {name=l58 lab=VRNH}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -180 0 0 {name=RS2 L=22.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -180 0 0 {name=RS2 L=45.35 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2030 -180 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2050 -130 0 1 {name=l60 lab=VRNL}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -80 0 0 {name=RS3 L=392.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2050 -80 0 0 {name=RS3 L=785.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2030 -80 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2050 -30 0 1 {name=l62 lab=VRPH}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2050 20 0 0 {name=RS4 L=22.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2050 20 0 0 {name=RS4 L=46.15 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2030 20 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2050 70 0 1 {name=l64 lab=VRPL}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2050 120 0 0 {name=RS5 L=412.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2050 120 0 0 {name=RS5 L=825.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2030 120 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 2050 150 0 1 {name=l66 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -100 0 0 {name=CWBP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
