@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
+The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. R53 is a supply case found on the circuit with the second range. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R18
      - The core leaves saturation at the ends of the range at ff_hot: the P pair has 164 mV at CM = 0.1 V, MPC1 and MPC2 are in triode at every CM, the P references have 60 mV.
      - serious
-     - The sources and sinks sit a PTAT drop s = IREF x 38 to 44 kOhm from their rail, and the cascode gates are replicas of the cascodes on that drop (bias: MCN1, MCN2, RCN, MCP1, MCP2, RCP). The P pair went to 216/3, which raises TP at ff_hot. The monitors drive flipped followers ("Tail monitors in triode at the common-mode ends").
+     - The sources and sinks sit a PTAT drop s = IREF/2 x 77 to 89 kOhm from their rail, and the cascode gates are replicas of the cascodes on that drop (bias: MCN1, MCN2, RCN, MCP1, MCP2, RCP). The P pair went to 216/3, which raises TP at ff_hot. The monitors drive flipped followers ("Tail monitors in triode at the common-mode ends").
      - margin bench, row core_saturation_margin (every core device, 0.1 V to VDD - 0.1 V in 50 mV steps, every corner).
    * - R19
      - The integrator's gain leaves 3.5 % of gm error at the low end at tt.
@@ -170,7 +170,7 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R32
      - Supply current judged at one common mode.
      - minor
-     - The supply bench takes the worst of CM = 0.1 V, VREF and VDD - 0.1 V and leaves out the current delivered into the load.
+     - The supply bench steps CM from 0.1 V to VDD - 0.1 V in steps of at most 50 mV, with 10 kOhm and 10 pF and with 10 pF alone, takes the worst, and leaves out the current delivered into the load.
      - supply bench, row supply_current.
    * - R33
      - Start-up is called settled without its end state.
@@ -238,7 +238,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The bypass is a T-switch whose middle node is held at VREF in the second range, and the VREF gate at INA is 1 kOhm or less.
      - rows subunity_gain (INP over 0.1 V to VDD - 0.1 V at every corner) and subunity_vref_gate_resistance.
    * - R46
-     - Shutdown would leave about 15 uA flowing in the replica drive string and the VSTEER and VSR dividers.
+     - Shutdown would leave about 13 uA flowing in the replica drive string and the VSTEER and VSR dividers.
      - serious
      - Series switches in each string, matched between the two dividers, and INT pulled to VSS, in the shutdown mode.
      - Shutdown is not built in this release; its rows will cover the case.
@@ -265,10 +265,15 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R51
      - The boosters' current on top of 350.8 uA at CM = 0.1 V would break the supply row unless it comes out of the loop's overhead.
      - minor
-     - The boosters take about 15 uA at tt. The new class-AB pair idles at 71 uA in each output device where the old one took 80, which pays for them, so the loop keeps its overhead (notes in input_stage).
+     - The boosters take about 15 uA at tt. The new class-AB pair idles at 71 uA in each output device where the old one took 80, and the bias gives back 6.8 uA (R53), so the loop keeps its overhead (notes in input_stage).
      - row supply_current.
    * - R52
      - A 30-seed gain-error row of the second range on the whole circuit at three corners would add about 90 whole-circuit transients.
      - minor
      - The ratio of RIN to RF is seeded on the passive bench of the leaf, and the whole circuit runs the nominal case.
      - rows subunity_ratio_seeds (30 seeds at every corner) and subunity_gain.
+   * - R53
+     - With 10 pF alone the output stage idles at full quiescent current, and the supply reached 361.6 uA at tt.
+     - minor
+     - Cascode-gate branches of bias at IREF/2, replica drive string at half current.
+     - row supply_current, both loads over CM.
