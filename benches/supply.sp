@@ -16,7 +16,7 @@
 * INP at VREF until tvref, 0.1 V for tfirst, then one level every tseg,
 * each ramped in over tramp and read over the last tavg
 .param tvref=50u tfirst=15u tseg=8u tramp=0.5u tavg=2u
-.tran 20n {tvref + tfirst + intervals*tseg} 0 100n
+.tran 20n {tvref + tfirst + intervals*tseg} 0 250n
 * times in microseconds, since a node voltage is solved to about 1 uV
 VINTERVALS INTERVALSN 0 {intervals}
 RINTERVALS INTERVALSN 0 1meg
