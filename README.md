@@ -60,48 +60,60 @@ doc/datasheet.md is the datasheet. xschem/amprailgain.sym places the IP in an xs
 The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. The model rows compare the Verilog-A model with that same circuit, and the logic and flow rows come from Icarus and the OpenROAD flow, which no corner bears on. doc/datasheet.md gives every row at each corner. The Status column is the sign-off command's own wording, which reads "on the schematic" whenever any block of a deck comes from its schematic, so it reads so for the rows with the extracted core too. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
-Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 17:19 UTC at commit bb011f5 (clean).
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 15:27 UTC at commit 448b754 (clean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 2.7031 | % | ff_hot | 1.4603 | 2.7031 | met on the schematic |
-| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -71.908 | dB | ss_cold | -83.271 | -71.908 | met on the schematic |
-| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 68.228 | deg | ff_hot | 68.228 | 77.435 | met on the schematic |
-| open-loop DC gain into 10 kOhm | at least 70 | 57.206 | dB | ff_hot | 57.206 | 61.822 | missed on the schematic |
-| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 22.869 | nV/rtHz | ff_hot | 20.046 | 22.869 | met on the schematic |
-| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 0.85753 | mV | tt cmpoint=1, sigma of 30 samples | 0.66439 | 0.85753 | met on the schematic |
-| supply current at typical | at most 360 | 350.75 | uA | tt | 350.75 | 350.75 | met on the schematic |
-| total input gm within 5 % | at most 5 | 2.7031 | % | ff_hot | 1.4603 | 2.7031 | met on the schematic (stretch) |
-| THD at gain 1 below -70 dB at typical | at most -70 | -76.912 | dB | tt | -76.912 | -76.912 | met on the schematic (stretch) |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.1364 | % | tt | 0.1364 | 0.1364 | met on the schematic |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.30794 | % | ff_hot | 0.12872 | 0.30794 | met on the schematic |
-| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 65.501 | deg | ff_hot | 65.501 | 75.841 | met on the schematic |
-| phase margin of the constant-gm loop at every common mode | at least 45 | 56.521 | deg | ff_hot | 56.521 | 63.02 | met on the schematic |
-| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 135.78 | kHz | tt | 135.78 | 142.76 | met on the schematic |
-| bias, loop and output settled after slow and fast supply ramps | at most 50 | 14.251 | us | ss_cold | 8.0213 | 14.251 | met on the schematic |
-| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 | 1.9037 | % | ff_hot | 1.1974 | 1.9037 | met on the schematic |
+| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | 3.0931 | % | ss_cold | 1.0189 | 3.0931 | met on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | -72.17 | dB | ss_cold | -79.939 | -72.17 | met on the schematic |
+| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | 72.326 | deg | ff_hot | 72.326 | 80.989 | met on the schematic |
+| open-loop DC gain into 10 kOhm | at least 70 | 84.88 | dB | ff_hot | 84.88 | 89.336 | met on the schematic |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | 23.753 | nV/rtHz | ff_hot | 22.262 | 23.753 | met on the schematic |
+| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | 1.1141 | mV | tt cmpoint=-1, sigma of 30 samples | 0.71242 | 1.1141 | met on the schematic |
+| supply current at typical | at most 360 | 354.79 | uA | tt | 354.79 | 354.79 | met on the schematic |
+| total input gm within 5 % | at most 5 | 3.0931 | % | ss_cold | 1.0189 | 3.0931 | met on the schematic (stretch) |
+| THD at gain 1 below -70 dB at typical | at most -70 | -75.222 | dB | tt | -75.222 | -75.222 | met on the schematic (stretch) |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | 0.034472 | % | tt | 0.034472 | 0.034472 | met on the schematic |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | 0.18549 | % | ff_hot | 0.012038 | 0.18549 | met on the schematic |
+| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | 66.468 | deg | ff_hot | 66.468 | 76.712 | met on the schematic |
+| phase margin of the constant-gm loop at every common mode | at least 45 | 56.682 | deg | ff_hot | 56.682 | 63.002 | met on the schematic |
+| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | 135.72 | kHz | tt | 135.72 | 142.63 | met on the schematic |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | 14.04 | us | ss_cold | 8.6213 | 14.04 | met on the schematic |
+| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 | 5.9248 | % | ff_hot | 1.9662 | 5.9248 | met on the schematic |
 | self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | routing and DRC violations of the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst setup slack at slow and fast with 5 % derate | at least 0 | 14.245 | ns | tt | 14.245 | 14.245 | met on the schematic |
-| worst hold slack at slow and fast with 5 % derate | at least 0 | 0.2118 | ns | tt | 0.2118 | 0.2118 | met on the schematic |
+| worst setup slack at slow and fast with 5 % derate | at least 0 | 13.471 | ns | tt | 13.471 | 13.471 | met on the schematic |
+| worst hold slack at slow and fast with 5 % derate | at least 0 | 0.2946 | ns | tt | 0.2946 | 0.2946 | met on the schematic |
 | worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | 856 | Ohm | ss_cold | 230.46 | 856 | met on the schematic |
 | worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | 785.49 | Ohm | ss_cold | 298.3 | 785.49 | met on the schematic |
 | largest current into or out of VSTEER or VTAIL with the test mux off, ATEST held at VSS or VDD through 100 Ohm, both nodes from 0.1 V to VDD-0.1 V | at most 10 | 3.9724 | nA | ff_hot | 0.0018992 | 3.9724 | met on the schematic |
 | current into the idle route's node while the other route drives ATEST, both nodes from 0.1 V to VDD-0.1 V | at most 10 | 3.9724 | nA | ff_hot | 0.0018992 | 3.9724 | met on the schematic |
-| output quiescent current from its value at VREF, common mode 0.1 V to VDD-0.1 V, no load current | at most 25 | 2.7677 | % | tt | 2.4962 | 2.7677 | met on the schematic |
-| smallest VDS - VDSAT of a core device over common mode, tails of a pair that has turned off aside, on the schematic | at least 50 | 51.01 | mV | ff_hot | 51.01 | 66.19 | met on the schematic |
-| imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | 0.8403 | % | ff_hot | 0.4403 | 0.8403 | met on the schematic |
-| start-up current into the bias once running, in percent of the reference current | at most 0.1 | 6.2035e-10 | % | ff_hot | 2.0149e-17 | 6.2035e-10 | met on the schematic |
-| shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | 0.048 | mV | ss_cold | 0.027 | 0.048 | met on the schematic |
-| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | 2.4576 | mV | ff_hot | 2.0954 | 2.4576 | met on the schematic |
-| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | 2.1753 | mV | ss_cold | 1.0635 | 2.1753 | met on the schematic |
-| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | 229.89 | mV | ss_cold | 229.89 | 319.82 | met on the schematic |
-| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | 0.052 | mV | ss_cold | 0.029 | 0.052 | met on the schematic |
-| total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | 6.1639 | % | ss_cold levels=1 step=0.1 sample 2 | 0.90176 | 6.1639 | met on the schematic |
-| THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | -63.111 | dB | tt sample 3 | -84.395 | -63.111 | met on the schematic |
+| output quiescent current from its value at VREF, common mode 0.1 V to VDD-0.1 V, no load current | at most 25 | 3.5962 | % | ff_hot | 2.6971 | 3.5962 | met on the schematic |
+| smallest VDS - VDSAT of a core device over common mode and output level 0.1 V to VDD-0.1 V, tails of a pair that has turned off aside, on the schematic | at least 50 | 50.63 | mV | ff_hot | 50.63 | 66.25 | met on the schematic |
+| smallest VDS - VDSAT of an output-stage or bias device over common mode and output level 0.1 V to VDD-0.1 V, devices that are off and the output device in triode at its own end of the range aside, on the schematic | at least 50 | 56.53 | mV | ss_cold | 56.53 | 318.03 | met on the schematic |
+| imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | 0.8415 | % | ff_hot | 0.4392 | 0.8415 | met on the schematic |
+| start-up current into the bias once running, in percent of the reference current | at most 0.1 | 6.2018e-10 | % | ff_hot | 2.0149e-17 | 6.2018e-10 | met on the schematic |
+| shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | 0.024 | mV | ss_cold | 0 | 0.024 | met on the schematic |
+| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | 2.4438 | mV | ff_hot | 1.9908 | 2.4438 | met on the schematic |
+| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | 2.1757 | mV | ss_cold | 1.0702 | 2.1757 | met on the schematic |
+| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | 229.91 | mV | ss_cold | 229.91 | 319.8 | met on the schematic |
+| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | 0.028 | mV | ss_cold | 0.001 | 0.028 | met on the schematic |
+| total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | 6.7404 | % | ss_cold levels=1 step=0.1 sample 8 | 0.69936 | 6.7404 | met on the schematic |
+| THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | -60.512 | dB | ss_cold sample 6 | -83.381 | -60.512 | met on the schematic |
 | worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | 0.51151 | % | ss_cold sample 16 | 0.028977 | 0.51151 | met on the schematic |
-| closed-loop -3 dB bandwidth at gain 8 from the model, worst of OUT at VREF and at the 1.3 Vpp full-scale peaks; at least 224 kHz keeps the gain droop at 10 kHz, the top of the signal band, within 0.1 %, a tenth of the function row's gain error | at least 224 | 272.69 | kHz | ss_cold | 272.69 | 565.77 | met on the schematic |
+| closed-loop -3 dB bandwidth at gain 8 from the model, worst of OUT at VREF and at the 1.3 Vpp full-scale peaks; at least 224 kHz keeps the gain droop at 10 kHz, the top of the signal band, within 0.1 %, a tenth of the function row's gain error | at least 224 | 289.27 | kHz | ss_cold | 289.27 | 602.76 | met on the schematic |
+| worst error of the RF path to RIN path ratio at -1/2 to -1/16 over 30 fixed mismatch seeds, gates in, INN at VREF, INP from 0.1 V to VDD-0.1 V, half of the second range's 1 % gain error | at most 0.5 | 0.21941 | % | ss_cold sample 22 | 0.019598 | 0.21941 | met on the schematic |
+| worst resistance of the T-switch bypass from INP to INA in the first range, INP from 0.1 V to VDD-0.1 V | at most 1000 | 718.43 | Ohm | ss_cold | 163.53 | 718.43 | met on the schematic |
+| worst resistance of the gate from INA to VREF in the second range, INA at VREF, INP at 0.1 V, VREF and VDD-0.1 V | at most 1000 | 386.21 | Ohm | ss_cold | 115.14 | 386.21 | met on the schematic |
+| largest INP current of subunity in the first range, INP from 0.1 V to VDD-0.1 V, INN 5 mV either side of INP, OUT at 0.1 V and at VDD-0.1 V | at most 10 | 0.055463 | nA | ff_hot | 0.0148 | 0.055463 | met on the schematic |
+| worst gain error at -1/2, -1/4, -1/8 and -1/16, whole circuit from power-up, INP over 0.1 V to VDD-0.1 V, typical | at most 1 | 0.009468 | % | tt | 0.009468 | 0.009468 | met on the schematic |
+| worst gain error at -1/2, -1/4, -1/8 and -1/16, whole circuit from power-up, INP over 0.1 V to VDD-0.1 V | at most 1 | 0.049809 | % | ss_cold | 0.005782 | 0.049809 | met on the schematic |
+| INP current in the first range at gain 1, INP from 0.1 V to VDD-0.1 V, whole circuit from power-up | at most 10 | 0.66636 | nA | ss_cold | 0.29054 | 0.66636 | met on the schematic |
+| THD at -1/2, 1.3 Vpp 10 kHz sine at INP, 10 kOhm and 10 pF | at most -60 | -77.818 | dB | ss_cold | -90.092 | -77.818 | met on the schematic |
+| phase margin at -1/2, -1/4, -1/8 and -1/16, probe between the amplifier with its load and the node that feeds RF and the string | at least 55 | 62.942 | deg | ff_hot | 62.942 | 74.084 | met on the schematic |
+| lowest closed-loop -3 dB bandwidth from the INP pin over -1/2 to -1/16; 224 kHz keeps the gain droop at 10 kHz within 0.1 % | at least 224 | 375.75 | kHz | ss_cold | 375.75 | 710.3 | met on the schematic |
+| time for OUT to come within 1 % of its settled amplitude of itself one period later, after gain 8 to -1/16 at a peak and -1/16 to gain 1 at a trough of a 10 kHz, 80 mV sine at INP | at most 10 | 2.63 | us | ss_cold | 1.52 | 2.63 | met on the schematic |
 <!-- results end -->
 
 ## Tools

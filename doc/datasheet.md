@@ -51,48 +51,60 @@ In the first range INA is joined to INP by a bypass of 1 kOhm or less, whose mid
 Every row of the specification, and the project's own rows, are judged by the sign-off command at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure is the worst over every condition that its row allows (common mode, output level and, for the mismatch rows, 30 fixed seeds). The input core is simulated as extracted from its layout and the other blocks from their schematics, except where the Source column says otherwise.
 
 <!-- corners begin -->
-Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.toml` (SIGNOFF OPEN), run on 2026-12-25 17:19 UTC at commit bb011f5 (clean).
+Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 15:27 UTC at commit 448b754 (clean).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | % | 1.46 | 1.839 | 2.703 | extracted core |
-| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | dB | -76.91 | -71.91 | -83.27 | extracted core |
-| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | deg | 72.75 | 77.44 | 68.23 | extracted core |
-| open-loop DC gain into 10 kOhm | at least 70 | dB | 59.17 | 61.82 | 57.21 | extracted core |
-| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | nV/rtHz | 21.46 | 20.05 | 22.87 | extracted core |
-| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | mV | 0.8575 | not run | not run | extracted core |
-| supply current at typical | at most 360 | uA | 350.8 | not run | not run | extracted core |
-| total input gm within 5 % (stretch) | at most 5 | % | 1.46 | 1.839 | 2.703 | extracted core |
-| THD at gain 1 below -70 dB at typical (stretch) | at most -70 | dB | -76.91 | not run | not run | extracted core |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | % | 0.1364 | not run | not run | extracted core |
-| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | % | 0.1364 | 0.1287 | 0.3079 | extracted core |
-| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | deg | 71.48 | 75.84 | 65.5 | extracted core |
-| phase margin of the constant-gm loop at every common mode | at least 45 | deg | 60.06 | 63.02 | 56.52 | extracted core |
-| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | kHz | 135.8 | 136.4 | 142.8 | extracted core |
-| bias, loop and output settled after slow and fast supply ramps | at most 50 | us | 10.34 | 14.25 | 8.021 | extracted core |
-| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 | % | 1.784 | 1.197 | 1.904 | model against extracted core |
+| total input gm from its mid-supply value, common mode 0.1 V to VDD-0.1 V, extracted core | at most 10 | % | 1.019 | 3.093 | 2.434 | extracted core |
+| THD at gain 1, 1.3 Vpp 10 kHz sine into 10 kOhm and 10 pF | at most -60 | dB | -75.22 | -72.17 | -79.94 | extracted core |
+| unity-gain phase margin at every common mode, 10 kOhm and 10 pF | at least 55 | deg | 76.06 | 80.99 | 72.33 | extracted core |
+| open-loop DC gain into 10 kOhm | at least 70 | dB | 87.88 | 89.34 | 84.88 | extracted core |
+| input-referred noise at gain 8, 10 kHz, mid-supply common mode, from .noise | at most 40 | nV/rtHz | 22.88 | 22.26 | 23.75 | extracted core |
+| input offset sigma, untrimmed, from mismatch, at CM 0.1 V (cmpoint -1), VDD/2 (0) and VDD-0.1 V (1) | at most 5 | mV | 1.114 | not run | not run | extracted core |
+| supply current at typical | at most 360 | uA | 354.8 | not run | not run | extracted core |
+| total input gm within 5 % (stretch) | at most 5 | % | 1.019 | 3.093 | 2.434 | extracted core |
+| THD at gain 1 below -70 dB at typical (stretch) | at most -70 | dB | -75.22 | not run | not run | extracted core |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up, typical | at most 1 | % | 0.03447 | not run | not run | extracted core |
+| closed-loop gain error at gains 1, 2, 4 and 8, whole circuit from power-up | at most 1 | % | 0.03447 | 0.01204 | 0.1855 | extracted core |
+| closed-loop phase margin at gains 2, 4 and 8, mid-supply common mode, 10 kOhm and 10 pF | at least 45 | deg | 72.26 | 76.71 | 66.47 | extracted core |
+| phase margin of the constant-gm loop at every common mode | at least 45 | deg | 59.99 | 63 | 56.68 | extracted core |
+| unity-gain frequency of the constant-gm loop at every common mode | at least 100 | kHz | 135.7 | 136.2 | 142.6 | extracted core |
+| bias, loop and output settled after slow and fast supply ramps | at most 50 | us | 13.06 | 14.04 | 8.621 | extracted core |
+| model against transistors, closed-loop -3 dB bandwidth at gain 8 | at most 15 | % | 2.397 | 1.966 | 5.925 | model against extracted core |
 | self-checking bench failures | at most 0 |  | 0 | not run | not run | RTL and gates in Icarus |
 | outputs unknown after reset in Icarus | at most 0 |  | 0 | not run | not run | RTL and gates in Icarus |
 | routing and DRC violations of the stock OpenROAD flow | at most 0 |  | 0 | not run | not run | OpenROAD flow |
-| worst setup slack at slow and fast with 5 % derate | at least 0 | ns | 14.24 | not run | not run | OpenROAD flow |
-| worst hold slack at slow and fast with 5 % derate | at least 0 | ns | 0.2118 | not run | not run | OpenROAD flow |
+| worst setup slack at slow and fast with 5 % derate | at least 0 | ns | 13.47 | not run | not run | OpenROAD flow |
+| worst hold slack at slow and fast with 5 % derate | at least 0 | ns | 0.2946 | not run | not run | OpenROAD flow |
 | worst gain-gate resistance over OUT from 0.1 V to VDD-0.1 V | at most 1000 | Ohm | 325.9 | 856 | 230.5 | extracted core |
 | worst test-mux gate resistance over 0.1 V to VDD-0.1 V | at most 1000 | Ohm | 403.4 | 785.5 | 298.3 | extracted core |
 | largest current into or out of VSTEER or VTAIL with the test mux off, ATEST held at VSS or VDD through 100 Ohm, both nodes from 0.1 V to VDD-0.1 V | at most 10 | nA | 0.04321 | 0.001899 | 3.972 | extracted core |
 | current into the idle route's node while the other route drives ATEST, both nodes from 0.1 V to VDD-0.1 V | at most 10 | nA | 0.04321 | 0.001899 | 3.972 | extracted core |
-| output quiescent current from its value at VREF, common mode 0.1 V to VDD-0.1 V, no load current | at most 25 | % | 2.768 | 2.657 | 2.496 | extracted core |
-| smallest VDS - VDSAT of a core device over common mode, tails of a pair that has turned off aside, on the schematic | at least 50 | mV | 66.19 | 58.95 | 51.01 | schematic |
-| imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | % | 0.5749 | 0.4403 | 0.8403 | schematic |
-| start-up current into the bias once running, in percent of the reference current | at most 0.1 | % | 2.802e-13 | 2.015e-17 | 6.204e-10 | extracted core |
-| shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | mV | 0.027 | 0.048 | 0.039 | extracted core |
-| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | mV | 2.182 | 2.095 | 2.458 | extracted core |
-| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | mV | 1.269 | 2.175 | 1.064 | extracted core |
+| output quiescent current from its value at VREF, common mode 0.1 V to VDD-0.1 V, no load current | at most 25 | % | 3.392 | 2.697 | 3.596 | extracted core |
+| smallest VDS - VDSAT of a core device over common mode and output level 0.1 V to VDD-0.1 V, tails of a pair that has turned off aside, on the schematic | at least 50 | mV | 66.25 | 58.94 | 50.63 | schematic |
+| smallest VDS - VDSAT of an output-stage or bias device over common mode and output level 0.1 V to VDD-0.1 V, devices that are off and the output device in triode at its own end of the range aside, on the schematic | at least 50 | mV | 318 | 56.53 | 133.3 | schematic |
+| imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | % | 0.575 | 0.4392 | 0.8415 | schematic |
+| start-up current into the bias once running, in percent of the reference current | at most 0.1 | % | 2.802e-13 | 2.015e-17 | 6.202e-10 | extracted core |
+| shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | mV | 0.004 | 0.024 | 0 | extracted core |
+| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | mV | 2.222 | 1.991 | 2.444 | extracted core |
+| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | mV | 1.271 | 2.176 | 1.07 | extracted core |
 | smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | mV | 278.3 | 229.9 | 319.8 | extracted core |
-| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | mV | 0.029 | 0.052 | 0.042 | extracted core |
-| total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | % | 3.946 | 6.164 | 4.477 | extracted core |
-| THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | dB | -63.11 | -63.19 | -71.87 | extracted core |
+| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | mV | 0.005 | 0.028 | 0.001 | extracted core |
+| total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | % | 3.731 | 6.74 | 5.201 | extracted core |
+| THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | dB | -60.9 | -60.51 | -71.04 | extracted core |
 | worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | % | 0.5094 | 0.5115 | 0.5069 | extracted core |
-| closed-loop -3 dB bandwidth at gain 8 from the model, worst of OUT at VREF and at the 1.3 Vpp full-scale peaks; at least 224 kHz keeps the gain droop at 10 kHz, the top of the signal band, within 0.1 %, a tenth of the function row's gain error | at least 224 | kHz | 395.5 | 272.7 | 565.8 | model against extracted core |
+| closed-loop -3 dB bandwidth at gain 8 from the model, worst of OUT at VREF and at the 1.3 Vpp full-scale peaks; at least 224 kHz keeps the gain droop at 10 kHz, the top of the signal band, within 0.1 %, a tenth of the function row's gain error | at least 224 | kHz | 420.2 | 289.3 | 602.8 | model against extracted core |
+| worst error of the RF path to RIN path ratio at -1/2 to -1/16 over 30 fixed mismatch seeds, gates in, INN at VREF, INP from 0.1 V to VDD-0.1 V, half of the second range's 1 % gain error | at most 0.5 | % | 0.1817 | 0.2194 | 0.1783 | extracted core |
+| worst resistance of the T-switch bypass from INP to INA in the first range, INP from 0.1 V to VDD-0.1 V | at most 1000 | Ohm | 238.5 | 718.4 | 163.5 | extracted core |
+| worst resistance of the gate from INA to VREF in the second range, INA at VREF, INP at 0.1 V, VREF and VDD-0.1 V | at most 1000 | Ohm | 158.3 | 386.2 | 115.1 | extracted core |
+| largest INP current of subunity in the first range, INP from 0.1 V to VDD-0.1 V, INN 5 mV either side of INP, OUT at 0.1 V and at VDD-0.1 V | at most 10 | nA | 0.01668 | 0.0148 | 0.05546 | extracted core |
+| worst gain error at -1/2, -1/4, -1/8 and -1/16, whole circuit from power-up, INP over 0.1 V to VDD-0.1 V, typical | at most 1 | % | 0.009468 | not run | not run | extracted core |
+| worst gain error at -1/2, -1/4, -1/8 and -1/16, whole circuit from power-up, INP over 0.1 V to VDD-0.1 V | at most 1 | % | 0.009468 | 0.04981 | 0.005782 | extracted core |
+| INP current in the first range at gain 1, INP from 0.1 V to VDD-0.1 V, whole circuit from power-up | at most 10 | nA | 0.2905 | 0.6664 | 0.4318 | extracted core |
+| THD at -1/2, 1.3 Vpp 10 kHz sine at INP, 10 kOhm and 10 pF | at most -60 | dB | -86.53 | -77.82 | -90.09 | extracted core |
+| phase margin at -1/2, -1/4, -1/8 and -1/16, probe between the amplifier with its load and the node that feeds RF and the string | at least 55 | deg | 69.31 | 74.08 | 62.94 | extracted core |
+| lowest closed-loop -3 dB bandwidth from the INP pin over -1/2 to -1/16; 224 kHz keeps the gain droop at 10 kHz within 0.1 % | at least 224 | kHz | 501.8 | 375.7 | 710.3 | extracted core |
+| time for OUT to come within 1 % of its settled amplitude of itself one period later, after gain 8 to -1/16 at a peak and -1/16 to gain 1 at a trough of a 10 kHz, 80 mV sine at INP | at most 10 | us | 1.9 | 2.63 | 1.52 | extracted core |
 <!-- corners end -->
 
 The open-loop DC gain misses the specification's 70 dB with the output within 0.1 V of a rail, where the output device that sources the load is in triode. With OUT at VREF it is 83 to 87 dB. The closed-loop gain error, which is what the ADC sees, stays within 0.31 % over the whole output range ("Open-loop gain at the ends of the output range" has the three attempts and the reasons).
