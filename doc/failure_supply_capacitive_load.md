@@ -15,3 +15,5 @@ The bench now steps the common mode from 0.1 V to VDD - 0.1 V in steps of at mos
 The first attempt at the circuit worked. The bias had five branches of about 4 uA that only set gate voltages, and a replica drive string of 5.5 uA. The two cascode-gate branches (MCN1, MCN2, RCN and MCP1, MCP2, RCP) now run at IREF/2 in half the fingers at the same finger width, with RCN and RCP doubled, so VCN and VCP move by less than 0.5 mV at every corner. The replica drive string RS1 to RS5 doubled in length, with RS2 and RS4 trimmed by 2.6 % for the fixed resistance of the heads, so VLDM moves by less than 0.05 mV and the replica levels by less than 0.2 mV. The class-AB stacks stayed as they were, because their single-finger devices cannot be halved without a new finger width, which moves the idle current. The bias drew 33.7 uA at tt and now draws 26.9 uA.
 
 At commit c4d4bb0 the same run reads 354.8 uA with 10 pF alone and 339.5 uA with 10 kOhm and 10 pF, both at CM = 0.2 V. At that commit the startup bench at ss_cold reads 14.0 us and the noise bench at ff_hot 23.8 nV/rtHz.
+
+The sign-off run of `.ci/run` at commit 448b754 reads the same 354.8 uA. Every other row holds at every corner there. The 30-seed gm row reads 6.74 % at ss_cold, where the parent of the first commit above, b518f3c, read 6.83 % (`signoff sim signoff/amprailgain.toml gm --corner ss_cold`).
