@@ -38,7 +38,7 @@ def run(tmp_path, include, vdd=1.8, **params):
 
 
 def test_peak_with_capacitive_load_worst(tmp_path):
-    figures, levels, log = run(tmp_path, STANDIN, gload="-15u")
+    figures, _, log = run(tmp_path, STANDIN, gload="-15u")
     assert figures["idd_cap_ua"] == pytest.approx(360, abs=0.2), log[-2000:]
     assert figures["cm_worst_cap_v"] == pytest.approx(0.45, abs=1e-3)
     assert figures["idd_load_ua"] == pytest.approx(345, abs=0.2)
