@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. R53 is a supply case found on the circuit with the second range. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
+The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. R53 is a supply case found on the circuit with the second range, and R54 a case in the documents. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The plan was reviewed before any design work by working concrete cases through i
    * - R29
      - The open-loop gain collapses at the ends of the output range (20 dB at ff_hot).
      - serious
-     - Cascodes in saturation over the whole output range, cascodes at L = 2, a lower idle current in the NMOS at the top rail, longer summing sources. Still missed: about 57 dB at OUT = VDD - 0.1 V against 70 dB, after three recorded attempts ("Open-loop gain at the ends of the output range").
-     - openloop bench (worst over CM and OUT), row dc_gain (pending), and the function bench over the whole output range at each gain (row function).
+     - Cascodes in saturation over the whole output range, cascodes at L = 2, a lower idle current in the NMOS at the top rail, longer summing sources. These left about 57 dB at OUT = VDD - 0.1 V against 70 dB after three recorded attempts ("Open-loop gain at the ends of the output range"); R37 closes the row.
+     - openloop bench (worst over CM and OUT), row dc_gain, and the function bench over the whole output range at each gain (row function).
    * - R30
      - The test mux disturbs the loop when it is off: 2.27 uA into VSTEER with ATEST at VDD at ff_hot.
      - serious
@@ -277,3 +277,8 @@ The plan was reviewed before any design work by working concrete cases through i
      - minor
      - Cascode-gate branches of bias at IREF/2, replica drive string at half current.
      - row supply_current, both loads over CM.
+   * - R54
+     - Datasheet results from runs before the boosted cascodes, the open-loop gain called missed, the gain's reference unstated.
+     - minor
+     - Tables rerun at 448b754 and b3b7aec; VREF's current stated.
+     - make results, make characterize.

@@ -16,7 +16,7 @@ amprailgain is a programmable-gain amplifier for SKY130 that drives the SAR ADC 
 | RSTN | input | reset of the test logic, active low |
 | ATEST | inout | analog test pin, open in normal operation |
 
-The gain is set by a string of eight equal res_high_po units from OUT to VREF, about 40 kOhm in all, so VREF must be driven. Every figure below is for VREF from VDD/2 through 100 Ohm and INP from a 1 kOhm source. The digital inputs are kit CMOS inputs on VDD.
+The gain is set by a string of eight equal res_high_po units from OUT to VREF, about 40 kOhm in all, so VREF must be driven. The gain holds between the pins, from INP - VREF to OUT - VREF. VREF carries the string's current, (OUT - VREF)/40 kOhm, and the current of any load returned to it, so a resistance in series with VREF lowers the gain seen against the source behind it. Every figure below is for VREF from VDD/2 through 100 Ohm and INP from a 1 kOhm source. The digital inputs are kit CMOS inputs on VDD.
 
 ## Operating conditions
 
@@ -107,33 +107,36 @@ Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.to
 | time for OUT to come within 1 % of its settled amplitude of itself one period later, after gain 8 to -1/16 at a peak and -1/16 to gain 1 at a trough of a 10 kHz, 80 mV sine at INP | at most 10 | us | 1.9 | 2.63 | 1.52 | extracted core |
 <!-- corners end -->
 
-The open-loop DC gain misses the specification's 70 dB with the output within 0.1 V of a rail, where the output device that sources the load is in triode. With OUT at VREF it is 83 to 87 dB. The closed-loop gain error, which is what the ADC sees, stays within 0.31 % over the whole output range ("Open-loop gain at the ends of the output range" has the three attempts and the reasons).
+The open-loop DC gain holds at every common mode and every output level from 0.1 V to VDD - 0.1 V.
+
+The supply current row is the worst over common mode 0.1 V to VDD - 0.1 V in steps of at most 50 mV, at gain 1, with 10 pF alone or 10 kOhm and 10 pF on OUT, less the current that OUT delivers into the load. In the sign-off run above the worst is with 10 pF alone at a common mode of 0.2 V; with 10 kOhm and 10 pF it is 339.5 uA.
 
 ## Further figures
 
-These figures are not rows of the specification. They come from `make characterize` (datasheet/characterize.toml, benches in benches/datasheet/), run on 2026-12-25 at commit 892bb94, which wrote datasheet/results.md with the value at each corner. The core is extracted and the other blocks are schematics, as in the sign-off. The table gives the worst over the three corners. Start-up time is the startup row in the table above.
+These figures are not rows of the specification. They come from `make characterize` (datasheet/characterize.toml, benches in benches/datasheet/), run on 2026-12-26 at commit b3b7aec, which wrote datasheet/results.md with the value at each corner. The core is extracted and the other blocks are schematics, as in the sign-off. The table gives the worst over the three corners. Start-up time is the startup row in the table above.
 
 | Parameter | Worst | Unit | Corner | Conditions |
 |---|---|---|---|---|
-| CMRR | 81.7 | dB | ff_hot | gain 1, offset spread over 0.1 V to VDD-0.1 V |
-| CMRR between neighbouring levels | 69.4 | dB | ff_hot | near 1.83 V, where the P pair turns off |
-| PSRR at 1 kHz | 57.5 | dB | tt | from VDD, input-referred, gain 1 with the common mode at VDD-0.1 V (74.7 dB or more at mid-supply) |
-| PSRR at 10 kHz | 44.1 | dB | ff_hot | same case (54.7 dB or more at mid-supply) |
-| Slew rate, rising / falling | 1.25 / 1.46 | V/us | ss_cold | gain 1, 0.1 V to VDD-0.1 V step |
-| Settling to 0.1 %, gain 1 | 1.57 | us | ss_cold | full-scale step |
-| Settling to 0.1 %, gain 8 | 4.68 | us | ss_cold | full-scale step |
-| Overload recovery to 1 % | 2.93 | us | ss_cold | OUT driven into either rail for 10 us, gains 1 and 8 |
-| Overshoot after overload, gain 1 | 10.6 | % | ff_hot | INP driven to VSS and back |
-| Input range at gain 1 | 0.062 to VDD-0.098 | V | ff_hot / ss_cold | local gain within 1 % into 10 kOhm |
-| Output swing at gain 8 | 0.138 to VDD-0.254 | V | ff_hot | local gain within 1 % into 10 kOhm |
-| Closed-loop -3 dB bandwidth, gain 1 / 8 | 2490 / 320 | kHz | ss_cold | mid-supply, no peaking above 0.06 dB at any gain |
-| Noise, 10 Hz to 10 kHz, gain 8 | 3.18 | uV rms | ff_hot | input-referred |
+| CMRR | 68.0 | dB | ff_hot | gain 1, offset spread over 0.1 V to VDD-0.1 V |
+| CMRR between neighbouring levels | 52.9 | dB | ff_hot | near 0.35 V, where the N pair turns off |
+| PSRR at 1 kHz | 55.4 | dB | ff_hot | from VDD, input-referred, gain 1 with the common mode at VDD-0.1 V (69.6 dB or more at mid-supply) |
+| PSRR at 10 kHz | 43.8 | dB | ff_hot | same case (54.8 dB or more at mid-supply) |
+| Slew rate, rising / falling | 1.22 / 1.57 | V/us | ss_cold | gain 1, 0.1 V to VDD-0.1 V step |
+| Settling to 0.1 %, gain 1 | 2.64 | us | ff_hot | full-scale step |
+| Overshoot, gain 1 | 3.56 | % | ss_cold | full-scale step; none at gain 8 |
+| Settling to 0.1 %, gain 8 | 4.66 | us | ss_cold | full-scale step |
+| Overload recovery to 1 % | 3.01 | us | ss_cold | OUT driven into either rail for 10 us, gains 1 and 8 |
+| Overshoot after overload, gain 1 | 28.9 | % | tt | INP driven to VSS and back to VREF - 0.4 V |
+| Input range at gain 1 | 0.057 to VDD-0.088 | V | ff_hot / tt | local gain within 1 % into 10 kOhm |
+| Output swing at gain 8 | 0.108 to VDD-0.249 | V | ff_hot | local gain within 1 % into 10 kOhm, on a ramp |
+| Closed-loop -3 dB bandwidth, gain 1 / 8 | 2505 / 329 | kHz | ss_cold | mid-supply, no peaking above 0.04 dB at any gain |
+| Noise, 10 Hz to 10 kHz, gain 8 | 3.59 | uV rms | ff_hot | input-referred |
 
-The output swing is judged here by the local slope, which is stricter than the function row's gain error over 0.2 V segments. Near the top rail the open-loop gain falls (see the dc_gain row), so from 0.25 V below VDD the local gain at gain 8 is more than 1 % below 8, although the gain error over the whole range stays within the function row's 1 %.
+The output swing is read from a ramp of about 14 mV/us at OUT, by the slope over each 25 mV of OUT, which is stricter than the function row's gain error between levels held for 8 us. With OUT held at each level the gain holds nearer the rail: in a DC sweep of a scratch copy of the range deck at tt (from this run, not kept), the slope at gain 8 stays within 0.03 % of 8 up to VDD - 0.1 V and within 0.1 % up to VDD - 0.04 V. On the ramp the output falls further behind as it nears the top rail. This is consistent with the open-loop gain at signal frequencies falling there: in an AC sweep of a scratch copy of the openloop deck at tt (from the sign-off run at 448b754, not kept), with the common mode at VREF, it is 70 dB at 1 kHz with OUT at VREF and 63 dB with OUT at VDD - 0.1 V, against 90 dB at 0.1 Hz. The same ramp ten times slower read a slope 2.9 % below 8 over the 25 mV above VDD - 0.09 V.
 
 ## Curves
 
-The curves are drawn by committed scripts from the runs named in their footers.
+The curves are drawn by scripts/datasheet_plots.py from the `make characterize` run named above (2026-12-26 16:38 UTC, commit b3b7aec), the THD sweep from the model as its caption says, and the test-pin curve by scripts/test_pin_plot.py from the sign-off run at 448b754. Each footer gives the command and the time of its run.
 
 ![total input gm against common mode at the three corners](datasheet_gm.png)
 

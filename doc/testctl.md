@@ -92,4 +92,4 @@ The kit's flip-flops have no power-on state. RSTN must be held low while VDD ram
 | flow.hold_slack_ns | 0.29 ns | fast and the flow report, 0.99 ns at slow | `make flow` |
 | routed instances | 109 | | `make flow` |
 
-The three commands ran one after the other at commit 2f79945 on 2026-12-26. The routed instances are the 11 flip-flops, 43 logic cells, 3 inverters, 17 repair buffers, 10 clock buffers and 25 tap cells. The earlier version, which shifted the whole frame into an 18-bit register, had 25 flip-flops and 65 cells, and the transistor benches spent most of their time in its cells. The README's table still gives the sign-off run at commit bb011f5, which predates G2. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
+The three commands ran one after the other at commit 2f79945 on 2026-12-26. The routed instances are the 11 flip-flops, 43 logic cells, 3 inverters, 17 repair buffers, 10 clock buffers and 25 tap cells. The earlier version, which shifted the whole frame into an 18-bit register, had 25 flip-flops and 65 cells, and the transistor benches spent most of their time in its cells. The commit path through the counter's clear that an earlier version had, with 0.49 ns of hold slack at the fast corner, is gone with the frame flag.
