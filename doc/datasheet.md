@@ -195,6 +195,7 @@ The symbol's netlist is a `.include` of spice/amprailgain.spice, so the folder o
 ## What is not verified
 
 - Only the input core is drawn. The output stage, bias, gain string, second-range network, test mux and test logic are simulated from their schematics, with estimated wire loads, and the logic is placed and routed by the stock flow but not merged with the analog layout. LVS of the logic is not taken from the flow, whose own LVS step fails as installed.
+- The function row's bench sets each output level against the reference source behind the 100 Ohm, not against the VREF pin, so at gains 2 to 8 the current of the string and the load through that resistance keeps OUT short of the ends of the range. At gain 8 at tt it reaches 0.163 V and 1.635 V (a scratch copy of the deck that prints OUT at each level, from the sign-off run at 448b754), so the row does not judge the gain error at gains 2 to 8 within about 65 mV of either end. The DC sweep under Further figures holds the gain at 8 within 0.03 % up to VDD - 0.1 V at tt; the other corners and the bottom end were not swept.
 - Mismatch is sampled with 30 fixed seeds, at the three corners for the rows that name them and at tt for the others, so the tails of the distributions are estimates.
 - Temperature and supply are judged at the three corners and, outside CI, at the crossings in crossings/results.md. Intermediate points are not simulated.
 - ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point. Noise in test mode and the effect of SCK activity on OUT are not measured.
