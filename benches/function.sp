@@ -1,4 +1,4 @@
-* function: whole amplifier from power-up, gains 1 to 8 through the gain decode, over the whole output range
+* function: whole amplifier from power-up, gains 1 to 8 through the gain decode, over the output range
 
 .include spice/amprailgain.spice
 
@@ -7,8 +7,11 @@ VDD VDD 0 pwl(0 0 10u {vdd})
 VRST RSTS 0 pwl(0 0 20u 0 20.01u {vdd})
 RRST RSTS RSTN 100
 
-* reference and input: at each gain the input puts OUT at 0.1 V, 0.3 V,
+* reference and input: at each gain the input asks OUT for 0.1 V, 0.3 V,
 * VREF, VDD-0.3 V and VDD-0.1 V for 8 us each, 40 us a gain from 30 us,
+* reckoned from VREFS; the current through RVREF moves the VREF pin, so at
+* gains 2 to 8 OUT stops short of the ends (0.163 V and 1.635 V at gain 8
+* at tt), as signoff/pending says,
 * then a 0.1 V to VREF step at gain 1 from 200 us
 VREFS VREFS 0 {vdd/2}
 RVREF VREFS VREF 100

@@ -156,7 +156,7 @@ The plan was reviewed before any design work by working concrete cases through i
      - The open-loop gain collapses at the ends of the output range (20 dB at ff_hot).
      - serious
      - Cascodes in saturation over the whole output range, cascodes at L = 2, a lower idle current in the NMOS at the top rail, longer summing sources. These left about 57 dB at OUT = VDD - 0.1 V against 70 dB after three recorded attempts ("Open-loop gain at the ends of the output range"); R37 closes the row.
-     - openloop bench (worst over CM and OUT), row dc_gain, and the function bench over the whole output range at each gain (row function).
+     - openloop bench (worst over CM and OUT), row dc_gain, and the function bench at each gain (row function), whose levels at gains 2 to 8 stop short of the range's ends (pending function_range_ends).
    * - R30
      - The test mux disturbs the loop when it is off: 2.27 uA into VSTEER with ATEST at VDD at ff_hot.
      - serious

@@ -132,7 +132,7 @@ These figures are not rows of the specification. They come from `make characteri
 | Closed-loop -3 dB bandwidth, gain 1 / 8 | 2505 / 329 | kHz | ss_cold | mid-supply, no peaking above 0.04 dB at any gain |
 | Noise, 10 Hz to 10 kHz, gain 8 | 3.59 | uV rms | ff_hot | input-referred |
 
-The output swing is read from a ramp of about 14 mV/us at OUT, by the slope over each 25 mV of OUT, which is stricter than the function row's gain error between levels held for 8 us. With OUT held at each level the gain holds nearer the rail: in a DC sweep of a scratch copy of the range deck at tt (from this run, not kept), the slope at gain 8 stays within 0.03 % of 8 up to VDD - 0.1 V and within 0.1 % up to VDD - 0.04 V. On the ramp the output falls further behind as it nears the top rail. This is consistent with the open-loop gain at signal frequencies falling there: in an AC sweep of a scratch copy of the openloop deck at tt (from the sign-off run at 448b754, not kept), with the common mode at VREF, it is 70 dB at 1 kHz with OUT at VREF and 63 dB with OUT at VDD - 0.1 V, against 90 dB at 0.1 Hz. The same ramp ten times slower read a slope 2.9 % below 8 over the 25 mV above VDD - 0.09 V.
+The output swing is read from a ramp of about 14 mV/us at OUT, by the slope over each 25 mV of OUT, which is stricter than the function row's gain error between levels held for 8 us. With OUT held at each level the gain holds nearer the rail: in a DC sweep of a scratch copy of the range deck at tt (from this run, not kept), the slope at gain 8 stays within 0.03 % of 8 from OUT = 1.56 V up to VDD - 0.1 V and within 0.1 % up to VDD - 0.04 V. On the ramp the output falls further behind as it nears the top rail. This is consistent with the open-loop gain at signal frequencies falling there: in an AC sweep of a scratch copy of the openloop deck at tt (from the sign-off run at 448b754, not kept), with the common mode at VREF, it is 70 dB at 1 kHz with OUT at VREF and 63 dB with OUT at VDD - 0.1 V, against 90 dB at 0.1 Hz. The same ramp ten times slower read a slope 2.9 % below 8 over the 25 mV above VDD - 0.09 V.
 
 ## Curves
 

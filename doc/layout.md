@@ -119,4 +119,4 @@ All pins are m3 rectangles on the bottom edge, from y = -3 to -2 um, at the feet
 
 The gm bench simulates the extracted core with the output stage and bias of the same commit, in which the class-AB pair MAB1/MAB2 of output_stage was 40/0.5 and 3/1, not yet the 14/1 and 6/1 that MF1 and MF2 copy.
 
-The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` at commit 10c6426, INP carries 235 fF, with gate tracks across both pair rows out to the monitors, INN 125 fF, INT 291 fF, X2 120 fF, Y2 60 fF and INTG 47 fF, with 24 fF between INP and INN. The booster outputs GP2 and GN2 carry 104 fF and 83 fF, small beside the gates of MPC2 (240 um2) and MNC2 (120 um2) that they drive. The whole cell's extracted capacitance is 15,707 fF, 74 % of it to VDD and VSS.
+The wiring on the pins' nets is well above the schematics' 20 fF estimates. Summed from the capacitors of `signoff extract signoff/core.toml core` at commit 10c6426, INP carries 235 fF, with gate tracks across both pair rows out to the monitors, INN 125 fF, INT 291 fF, X2 120 fF, Y2 60 fF and INTG 47 fF, with 24 fF between INP and INN. The booster outputs GP2 and GN2, which the extracted netlist leaves unnamed, carry 104 fF and 83 fF, summed on the gate nets of MPC2 and MNC2 in the layout netlist of the sign-off run at 5ce1c59, whose core is that of 10c6426; small beside the gates of MPC2 (240 um2) and MNC2 (120 um2) that they drive. The whole cell's extracted capacitance is 15,707 fF, 74 % of it to VDD and VSS.
