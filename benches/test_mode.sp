@@ -17,19 +17,28 @@ RG2 G2 0 100
 RG0 G0S G0 100
 
 * input: 50 mV above VREF while a wrong key (26 us) and a 19-bit frame (29 us)
-* arrive, then a sweep from 0.1 V to VDD-0.1 V on the VSTEER route (from
-* 32 us) and back down on the VTAIL route (from 100 us), until test mode is
-* left at 172 us
-VIN INS 0 pwl(0 {vdd/2+0.05} 34u {vdd/2+0.05} 38u 0.1 98u {vdd-0.1} 106u {vdd-0.1}
-+ 166u 0.1 170u {vdd/2+0.05})
+* arrive. The VSTEER route is set at 32 us, INP is held at 0.1 V from 38 us
+* and swept to VDD-0.1 V from 118 us. The VTAIL route is set at 360 us, INP is
+* held at VDD-0.1 V and swept back down to 0.1 V from 442 us. Test mode is
+* left at 688 us.
+* Each hold lasts 80 us or more after the frame, because selecting a route
+* joins the 100 pF on ATEST, charged to the other node's level, to the routed
+* node, and the node's small diode or divider takes tens of microseconds to
+* pull it back. Each sweep takes 240 us (6.7 mV/us at 1.8 V), because the
+* 100 pF slows VTAIL: in runs of this deck at tt before these times were
+* chosen, the VTAIL swing read 108 mV at 27 mV/us, 136 mV at 6.7 mV/us and
+* 137 mV at 3.3 mV/us. The slowest of these put the last frame at 1168 us,
+* where the simulator miscounted it (doc/failure_clock_edges.md).
+VIN INS 0 pwl(0 {vdd/2+0.05} 34u {vdd/2+0.05} 38u 0.1 118u 0.1 358u {vdd-0.1}
++ 442u {vdd-0.1} 682u 0.1 686u {vdd/2+0.05})
 RINP INS INP 1k
 
 * serial frames: written by scripts/serial_frames.py, do not edit by hand
 VCSN CSNS 0 pwl(
 + 0n {vdd} 26000n {vdd} 26002n 0 27850n 0 27852n {vdd} 29000n {vdd}
 + 29002n 0 30950n 0 30952n {vdd} 32000n {vdd} 32002n 0 33850n 0
-+ 33852n {vdd} 100000n {vdd} 100002n 0 101850n 0 101852n {vdd} 172000n {vdd}
-+ 172002n 0 173850n 0 173852n {vdd}
++ 33852n {vdd} 360000n {vdd} 360002n 0 361850n 0 361852n {vdd} 688000n {vdd}
++ 688002n 0 689850n 0 689852n {vdd}
 + )
 RCSN CSNS CSN 100
 VSCK SCKS 0 pwl(
@@ -69,31 +78,31 @@ VSCK SCKS 0 pwl(
 + 33252n {vdd} 33300n {vdd} 33302n 0 33350n 0 33352n {vdd} 33400n {vdd}
 + 33402n 0 33450n 0 33452n {vdd} 33500n {vdd} 33502n 0 33550n 0
 + 33552n {vdd} 33600n {vdd} 33602n 0 33650n 0 33652n {vdd} 33700n {vdd}
-+ 33702n 0 33750n 0 33752n {vdd} 33800n {vdd} 33802n 0 100050n 0
-+ 100052n {vdd} 100100n {vdd} 100102n 0 100150n 0 100152n {vdd} 100200n {vdd}
-+ 100202n 0 100250n 0 100252n {vdd} 100300n {vdd} 100302n 0 100350n 0
-+ 100352n {vdd} 100400n {vdd} 100402n 0 100450n 0 100452n {vdd} 100500n {vdd}
-+ 100502n 0 100550n 0 100552n {vdd} 100600n {vdd} 100602n 0 100650n 0
-+ 100652n {vdd} 100700n {vdd} 100702n 0 100750n 0 100752n {vdd} 100800n {vdd}
-+ 100802n 0 100850n 0 100852n {vdd} 100900n {vdd} 100902n 0 100950n 0
-+ 100952n {vdd} 101000n {vdd} 101002n 0 101050n 0 101052n {vdd} 101100n {vdd}
-+ 101102n 0 101150n 0 101152n {vdd} 101200n {vdd} 101202n 0 101250n 0
-+ 101252n {vdd} 101300n {vdd} 101302n 0 101350n 0 101352n {vdd} 101400n {vdd}
-+ 101402n 0 101450n 0 101452n {vdd} 101500n {vdd} 101502n 0 101550n 0
-+ 101552n {vdd} 101600n {vdd} 101602n 0 101650n 0 101652n {vdd} 101700n {vdd}
-+ 101702n 0 101750n 0 101752n {vdd} 101800n {vdd} 101802n 0 172050n 0
-+ 172052n {vdd} 172100n {vdd} 172102n 0 172150n 0 172152n {vdd} 172200n {vdd}
-+ 172202n 0 172250n 0 172252n {vdd} 172300n {vdd} 172302n 0 172350n 0
-+ 172352n {vdd} 172400n {vdd} 172402n 0 172450n 0 172452n {vdd} 172500n {vdd}
-+ 172502n 0 172550n 0 172552n {vdd} 172600n {vdd} 172602n 0 172650n 0
-+ 172652n {vdd} 172700n {vdd} 172702n 0 172750n 0 172752n {vdd} 172800n {vdd}
-+ 172802n 0 172850n 0 172852n {vdd} 172900n {vdd} 172902n 0 172950n 0
-+ 172952n {vdd} 173000n {vdd} 173002n 0 173050n 0 173052n {vdd} 173100n {vdd}
-+ 173102n 0 173150n 0 173152n {vdd} 173200n {vdd} 173202n 0 173250n 0
-+ 173252n {vdd} 173300n {vdd} 173302n 0 173350n 0 173352n {vdd} 173400n {vdd}
-+ 173402n 0 173450n 0 173452n {vdd} 173500n {vdd} 173502n 0 173550n 0
-+ 173552n {vdd} 173600n {vdd} 173602n 0 173650n 0 173652n {vdd} 173700n {vdd}
-+ 173702n 0 173750n 0 173752n {vdd} 173800n {vdd} 173802n 0
++ 33702n 0 33750n 0 33752n {vdd} 33800n {vdd} 33802n 0 360050n 0
++ 360052n {vdd} 360100n {vdd} 360102n 0 360150n 0 360152n {vdd} 360200n {vdd}
++ 360202n 0 360250n 0 360252n {vdd} 360300n {vdd} 360302n 0 360350n 0
++ 360352n {vdd} 360400n {vdd} 360402n 0 360450n 0 360452n {vdd} 360500n {vdd}
++ 360502n 0 360550n 0 360552n {vdd} 360600n {vdd} 360602n 0 360650n 0
++ 360652n {vdd} 360700n {vdd} 360702n 0 360750n 0 360752n {vdd} 360800n {vdd}
++ 360802n 0 360850n 0 360852n {vdd} 360900n {vdd} 360902n 0 360950n 0
++ 360952n {vdd} 361000n {vdd} 361002n 0 361050n 0 361052n {vdd} 361100n {vdd}
++ 361102n 0 361150n 0 361152n {vdd} 361200n {vdd} 361202n 0 361250n 0
++ 361252n {vdd} 361300n {vdd} 361302n 0 361350n 0 361352n {vdd} 361400n {vdd}
++ 361402n 0 361450n 0 361452n {vdd} 361500n {vdd} 361502n 0 361550n 0
++ 361552n {vdd} 361600n {vdd} 361602n 0 361650n 0 361652n {vdd} 361700n {vdd}
++ 361702n 0 361750n 0 361752n {vdd} 361800n {vdd} 361802n 0 688050n 0
++ 688052n {vdd} 688100n {vdd} 688102n 0 688150n 0 688152n {vdd} 688200n {vdd}
++ 688202n 0 688250n 0 688252n {vdd} 688300n {vdd} 688302n 0 688350n 0
++ 688352n {vdd} 688400n {vdd} 688402n 0 688450n 0 688452n {vdd} 688500n {vdd}
++ 688502n 0 688550n 0 688552n {vdd} 688600n {vdd} 688602n 0 688650n 0
++ 688652n {vdd} 688700n {vdd} 688702n 0 688750n 0 688752n {vdd} 688800n {vdd}
++ 688802n 0 688850n 0 688852n {vdd} 688900n {vdd} 688902n 0 688950n 0
++ 688952n {vdd} 689000n {vdd} 689002n 0 689050n 0 689052n {vdd} 689100n {vdd}
++ 689102n 0 689150n 0 689152n {vdd} 689200n {vdd} 689202n 0 689250n 0
++ 689252n {vdd} 689300n {vdd} 689302n 0 689350n 0 689352n {vdd} 689400n {vdd}
++ 689402n 0 689450n 0 689452n {vdd} 689500n {vdd} 689502n 0 689550n 0
++ 689552n {vdd} 689600n {vdd} 689602n 0 689650n 0 689652n {vdd} 689700n {vdd}
++ 689702n 0 689750n 0 689752n {vdd} 689800n {vdd} 689802n 0
 + )
 RSCK SCKS SCK 100
 VSDI SDIS 0 pwl(
@@ -109,15 +118,15 @@ VSDI SDIS 0 pwl(
 + 32007n {vdd} 32105n {vdd} 32107n 0 32205n 0 32207n {vdd} 32305n {vdd}
 + 32307n 0 32605n 0 32607n {vdd} 32805n {vdd} 32807n 0 32905n 0
 + 32907n {vdd} 33005n {vdd} 33007n 0 33105n 0 33107n {vdd} 33405n {vdd}
-+ 33407n 0 33705n 0 33707n {vdd} 33850n {vdd} 33852n 0 100005n 0
-+ 100007n {vdd} 100105n {vdd} 100107n 0 100205n 0 100207n {vdd} 100305n {vdd}
-+ 100307n 0 100605n 0 100607n {vdd} 100805n {vdd} 100807n 0 100905n 0
-+ 100907n {vdd} 101005n {vdd} 101007n 0 101105n 0 101107n {vdd} 101405n {vdd}
-+ 101407n 0 101605n 0 101607n {vdd} 101705n {vdd} 101707n 0 172005n 0
-+ 172007n {vdd} 172105n {vdd} 172107n 0 172205n 0 172207n {vdd} 172305n {vdd}
-+ 172307n 0 172605n 0 172607n {vdd} 172805n {vdd} 172807n 0 172905n 0
-+ 172907n {vdd} 173005n {vdd} 173007n 0 173105n 0 173107n {vdd} 173405n {vdd}
-+ 173407n 0
++ 33407n 0 33705n 0 33707n {vdd} 33850n {vdd} 33852n 0 360005n 0
++ 360007n {vdd} 360105n {vdd} 360107n 0 360205n 0 360207n {vdd} 360305n {vdd}
++ 360307n 0 360605n 0 360607n {vdd} 360805n {vdd} 360807n 0 360905n 0
++ 360907n {vdd} 361005n {vdd} 361007n 0 361105n 0 361107n {vdd} 361405n {vdd}
++ 361407n 0 361605n 0 361607n {vdd} 361705n {vdd} 361707n 0 688005n 0
++ 688007n {vdd} 688105n {vdd} 688107n 0 688205n 0 688207n {vdd} 688305n {vdd}
++ 688307n 0 688605n 0 688607n {vdd} 688805n {vdd} 688807n 0 688905n 0
++ 688907n {vdd} 689005n {vdd} 689007n 0 689105n 0 689107n {vdd} 689405n {vdd}
++ 689407n 0
 + )
 RSDI SDIS SDI 100
 * end of serial frames
@@ -135,7 +144,7 @@ CTEST ATEST 0 100p
 .control
 set num_threads=1
 save v(out) v(inp) v(vref) v(atest) v(xdut.vsteer) v(xdut.vtail)
-tran 20n 185u 0 50n
+tran 20n 701u 0 50n
 
 * invalid frames, at gain 8
 meas tran out_before avg v(out) from=23u to=25.9u
@@ -145,30 +154,47 @@ meas tran in_before avg v(inp) from=23u to=25.9u
 let untouched = 1e3*abs(out_invalid - out_before)
 let gain_before = (out_before - ref_before)/(in_before - ref_before)
 
+* settling of ATEST after each route's frame (CSN rises at 33.852 us and
+* 361.852 us), against its value over the last 2 us of the hold, and the
+* drift over the hold's last 10 us, which shows that value is settled
+meas tran steer_held avg v(atest) from=116u to=118u
+meas tran steer_earlier avg v(atest) from=106u to=108u
+let steer_dev = abs(v(atest) - steer_held)
+meas tran steer_in when steer_dev=5m cross=LAST from=33.852u to=118u
+let steer_settle_us = 1e6*(steer_in - 33.852u)
+let steer_drift_mv = 1e3*abs(steer_held - steer_earlier)
+meas tran tail_held avg v(atest) from=440u to=442u
+meas tran tail_earlier avg v(atest) from=430u to=432u
+let tail_dev = abs(v(atest) - tail_held)
+meas tran tail_in when tail_dev=5m cross=LAST from=361.852u to=442u
+let tail_settle_us = 1e6*(tail_in - 361.852u)
+let tail_drift_mv = 1e3*abs(tail_held - tail_earlier)
+let settle_worst_us = max(steer_settle_us, tail_settle_us)
+
 * test mode: gain 1 over both sweeps
 let follow = abs(v(out) - v(inp))
-meas tran follow_steer max follow from=40u to=96u
-meas tran follow_tail max follow from=108u to=164u
+meas tran follow_steer max follow from=118u to=358u
+meas tran follow_tail max follow from=442u to=682u
 let follow_worst = 1e3*max(follow_steer, follow_tail)
 
 * ATEST against the routed node
 let steer_gap = abs(v(atest) - v(xdut.vsteer))
 let tail_gap = abs(v(atest) - v(xdut.vtail))
-meas tran trace_steer max steer_gap from=40u to=96u
-meas tran trace_tail max tail_gap from=108u to=164u
+meas tran trace_steer max steer_gap from=118u to=358u
+meas tran trace_tail max tail_gap from=442u to=682u
 let trace_worst = 1e3*max(trace_steer, trace_tail)
 
 * steering transition seen on ATEST
-meas tran steer_high max v(atest) from=40u to=96u
-meas tran steer_low min v(atest) from=40u to=96u
-meas tran tail_high max v(atest) from=108u to=164u
-meas tran tail_low min v(atest) from=108u to=164u
+meas tran steer_high max v(atest) from=118u to=358u
+meas tran steer_low min v(atest) from=118u to=358u
+meas tran tail_high max v(atest) from=442u to=682u
+meas tran tail_low min v(atest) from=442u to=682u
 let steer_swing = 1e3*(steer_high - steer_low)
 let tail_swing = 1e3*(tail_high - tail_low)
 let swing_least = min(steer_swing, tail_swing)
 
-* test mode left at 172 us: gain 8 again
-meas tran out_after avg v(out) from=181u to=184.9u
+* test mode left at 688 us: gain 8 again
+meas tran out_after avg v(out) from=697u to=700.9u
 let exit_shift = 1e3*abs(out_after - out_before)
 
 * trace for the datasheet
@@ -183,6 +209,11 @@ echo "trace_err_mv = $&trace_worst"
 echo "steer_swing_mv = $&steer_swing"
 echo "tail_swing_mv = $&tail_swing"
 echo "swing_least_mv = $&swing_least"
+echo "steer_settle_us = $&steer_settle_us"
+echo "tail_settle_us = $&tail_settle_us"
+echo "settle_worst_us = $&settle_worst_us"
+echo "steer_drift_mv = $&steer_drift_mv"
+echo "tail_drift_mv = $&tail_drift_mv"
 echo "exit_shift_mv = $&exit_shift"
 .endc
 .end

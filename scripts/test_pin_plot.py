@@ -15,7 +15,7 @@ from datasheet_plots import COLOURS, CORNERS, new_figure, save  # noqa: E402
 from results_table import commit_line, spec_table  # noqa: E402
 
 # sweep windows of benches/test_mode.sp, in seconds
-ROUTES = {"VSTEER (route 01)": (40e-6, 96e-6, "-"), "VTAIL (route 10)": (108e-6, 164e-6, "--")}
+ROUTES = {"VSTEER (route 01)": (118e-6, 358e-6, "-"), "VTAIL (route 10)": (442e-6, 682e-6, "--")}
 
 
 def sweep(path, start, stop):
