@@ -60,7 +60,7 @@ doc/datasheet.md is the datasheet. xschem/amprailgain.sym places the IP in an xs
 The table gives the worst figure of each row over the tt, ss_cold and ff_hot corners. The core is simulated as extracted from its layout and the other blocks from their schematics, except the margin row, whose device probes need the core's schematic. The model rows compare the Verilog-A model with that same circuit, and the logic and flow rows come from Icarus and the OpenROAD flow, which no corner bears on. doc/datasheet.md gives every row at each corner. The Status column is the sign-off command's own wording, which reads "on the schematic" whenever any block of a deck comes from its schematic, so it reads so for the rows with the extracted core too. Rows that are not met, and every part not built yet, are listed in signoff/pending with their reasons.
 
 <!-- results begin -->
-Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 15:27 UTC at commit 448b754 (clean).
+Written by scripts/results_table.py from the spec table of `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 22:38 UTC at commit e9229bb (clean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,10 +95,10 @@ Written by scripts/results_table.py from the spec table of `signoff run signoff/
 | imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | 0.8415 | % | ff_hot | 0.4392 | 0.8415 | met on the schematic |
 | start-up current into the bias once running, in percent of the reference current | at most 0.1 | 6.2018e-10 | % | ff_hot | 2.0149e-17 | 6.2018e-10 | met on the schematic |
 | shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | 0.024 | mV | ss_cold | 0 | 0.024 | met on the schematic |
-| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | 2.4438 | mV | ff_hot | 1.9908 | 2.4438 | met on the schematic |
-| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | 2.1757 | mV | ss_cold | 1.0702 | 2.1757 | met on the schematic |
-| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | 229.91 | mV | ss_cold | 229.91 | 319.8 | met on the schematic |
-| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | 0.028 | mV | ss_cold | 0.001 | 0.028 | met on the schematic |
+| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | 1.1637 | mV | ff_hot | 0.77037 | 1.1637 | met on the schematic |
+| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | 0.3477 | mV | ss_cold | 0.26572 | 0.3477 | met on the schematic |
+| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | 109.71 | mV | ss_cold | 109.71 | 167.27 | met on the schematic |
+| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | 0.027 | mV | ss_cold | 0.001 | 0.027 | met on the schematic |
 | total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | 6.7404 | % | ss_cold levels=1 step=0.1 sample 8 | 0.69936 | 6.7404 | met on the schematic |
 | THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | -60.512 | dB | ss_cold sample 6 | -83.381 | -60.512 | met on the schematic |
 | worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | 0.51151 | % | ss_cold sample 16 | 0.028977 | 0.51151 | met on the schematic |

@@ -51,7 +51,7 @@ In the first range INA is joined to INP by a bypass of 1 kOhm or less, whose mid
 Every row of the specification, and the project's own rows, are judged by the sign-off command at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Each figure is the worst over every condition that its row allows (common mode, output level and, for the mismatch rows, 30 fixed seeds). The input core is simulated as extracted from its layout and the other blocks from their schematics, except where the Source column says otherwise.
 
 <!-- corners begin -->
-Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 15:27 UTC at commit 448b754 (clean).
+Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.toml` (SIGNOFF PASS), run on 2026-12-26 22:38 UTC at commit e9229bb (clean).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -86,10 +86,10 @@ Written by scripts/datasheet_corners.py from `signoff run signoff/amprailgain.to
 | imbalance of the constant-gm comparison over common mode, in percent of the references' output | at most 1 | % | 0.575 | 0.4392 | 0.8415 | schematic |
 | start-up current into the bias once running, in percent of the reference current | at most 0.1 | % | 2.802e-13 | 2.015e-17 | 6.202e-10 | extracted core |
 | shift of OUT at gain 8 after a wrong key and a 19-bit frame with the key, whole circuit; gain 1 would move it 350 mV | at most 2 | mV | 0.004 | 0.024 | 0 | extracted core |
-| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | mV | 2.222 | 1.991 | 2.444 | extracted core |
-| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | mV | 1.271 | 2.176 | 1.07 | extracted core |
-| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | mV | 278.3 | 229.9 | 319.8 | extracted core |
-| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | mV | 0.005 | 0.028 | 0.001 | extracted core |
+| OUT from INP in test mode over common mode 0.1 V to VDD-0.1 V on both routes, with G1 G0 asking for gain 8: 1 % of the 0.8 V from VREF to either end | at most 8 | mV | 1.021 | 0.7704 | 1.164 | extracted core |
+| ATEST from VSTEER or VTAIL over the common-mode sweep of each route, 100 pF on ATEST | at most 5 | mV | 0.2876 | 0.3477 | 0.2657 | extracted core |
+| smaller of the VSTEER and VTAIL swings seen on ATEST over the common-mode sweep, showing the steering transition | at least 100 | mV | 135.6 | 109.7 | 167.3 | extracted core |
+| OUT at gain 8 after test mode is left by route 00, from its value before the frames | at most 2 | mV | 0.005 | 0.027 | 0.001 | extracted core |
 | total input gm from its mid-supply value over 30 fixed mismatch seeds, every seed, common-mode levels at most 100 mV apart | at most 9.5 | % | 3.731 | 6.74 | 5.201 | extracted core |
 | THD at gain 1, 1.3 Vpp 10 kHz, over 30 fixed mismatch seeds, every seed | at most -60 | dB | -60.9 | -60.51 | -71.04 | extracted core |
 | worst tap-ratio error of the gain string over 30 fixed mismatch seeds, the share of the function row's 1 % left by the loop | at most 0.65 | % | 0.5094 | 0.5115 | 0.5069 | extracted core |
@@ -136,7 +136,7 @@ The output swing is read from a ramp of about 14 mV/us at OUT, by the slope over
 
 ## Curves
 
-The curves are drawn by scripts/datasheet_plots.py from the `make characterize` run named above (2026-12-26 16:38 UTC, commit b3b7aec), the THD sweep from the model as its caption says, and the test-pin curve by scripts/test_pin_plot.py from the sign-off run at 448b754. Each footer gives the command and the time of its run.
+The curves are drawn by scripts/datasheet_plots.py from the `make characterize` run named above (2026-12-26 16:38 UTC, commit b3b7aec), the THD sweep from the model as its caption says, and the test-pin curve by scripts/test_pin_plot.py from the sign-off run at e9229bb (2026-12-26 22:38 UTC), the same run as the table of every row. Each footer gives the command and the time of its run.
 
 ![total input gm against common mode at the three corners](datasheet_gm.png)
 
@@ -163,7 +163,7 @@ The test logic (testctl) decodes G2 G1 G0 into one gate of the gain string, or i
 | 10 | test mode, VTAIL on ATEST | 1 | VTAIL |
 | 11 | reserved, ignored | unchanged | unchanged |
 
-For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower in the first range whatever G2, G1 and G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other, and VTAIL rises near VDD, where the N pair takes the added current. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
+For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower in the first range whatever G2, G1 and G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other. VTAIL sits 81 to 121 mV below its mid-range level at INP = 0.1 V, where the N pair starves, and 29 to 47 mV above it at VDD-0.1 V, where the N pair takes the added current, the smaller figure at ss_cold and the larger at ff_hot. After a route is selected, ATEST takes up to 30.2 us to settle with 100 pF on it (to within 5 mV of its held value; VTAIL route at ff_hot in the sign-off run at e9229bb, which draws the curve), so a tester waits that long before reading it. The curve sweeps INP over the range in 240 us, 6.7 mV/us at 1.8 V, after a hold of 80 us at the sweep's start. VTAIL is slow with 100 pF on it, so a faster sweep reads its swing short: in scratch runs of the test_mode bench at tt before its times were chosen (not kept), 27 mV/us read 108 mV and 3.3 mV/us 137 mV, against 136 mV here. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
