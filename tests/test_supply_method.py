@@ -6,33 +6,17 @@ the worst current over the sweep and the load that gives it are known.
 """
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-STANDIN = ROOT / "tests" / "cases" / "supply_standin.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+from standin import run_bench
+
+STANDIN = Path(__file__).resolve().parent / "cases" / "supply_standin.sp"
 
 
 def run(tmp_path, include, vdd=1.8, **params):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    body = (ROOT / "benches" / "supply.sp").read_text().splitlines()
-    settings = " ".join(f"{name}={value}" for name, value in params.items())
-    header = [f".param vdd={vdd}", f".include {include}"]
-    if settings:
-        header.append(f".param {settings}")
-    kept = [line for line in body[1:] if line != ".include spice/amprailgain.spice"]
-    assert len(kept) == len(body) - 2, "the bench no longer includes spice/amprailgain.spice"
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "run.sp").write_text("\n".join([body[0]] + header + kept) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    log = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log, re.M)}
+    figures, log = run_bench(tmp_path, "supply.sp", include, vdd=vdd, **params)
     levels = re.findall(r"^cm ([0-9.eE+-]+) V:", log, re.M)
     return figures, [float(level) for level in levels], log
 

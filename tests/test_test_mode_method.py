@@ -6,33 +6,17 @@ time to come within 5 mV of its final value is tau * ln(step / 5 mV).
 """
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-STANDIN = ROOT / "tests" / "cases" / "test_mode_standin.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+from standin import run_bench
+
+STANDIN = Path(__file__).resolve().parent / "cases" / "test_mode_standin.sp"
 
 
 def run(tmp_path, **params):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    body = (ROOT / "benches" / "test_mode.sp").read_text().splitlines()
-    header = [".param vdd=1.8", f".include {STANDIN}"]
-    if params:
-        header.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
-    kept = [line for line in body[1:] if line != ".include spice/amprailgain.spice"]
-    assert len(kept) == len(body) - 2, "the bench no longer includes spice/amprailgain.spice"
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "run.sp").write_text("\n".join([body[0]] + header + kept) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    log = result.stdout + result.stderr
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = ([0-9.eE+-]+)$", log, re.M)}, log
+    return run_bench(tmp_path, "test_mode.sp", STANDIN, **params)
 
 
 def test_settling_of_each_route(tmp_path):
