@@ -14,12 +14,12 @@ from pathlib import Path
 
 import pytest
 
+from standin import SPICEINIT
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = ["input_stage", "gm_loop", "output_stage", "bias", "testmux"]
 
-# The run's settings as the sign-off writes them into .spiceinit.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # the largest differences allowed: one level's gm, and the deviation over common mode
 POINT_PCT = 0.2
