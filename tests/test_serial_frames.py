@@ -1,5 +1,7 @@
 """Serial stimulus of the test-mode bench."""
 
+import ast
+import re
 import sys
 from pathlib import Path
 
@@ -48,3 +50,29 @@ def test_deck_is_current():
 def test_deck_without_markers_fails():
     with pytest.raises(SystemExit):
         serial_frames.rewrite("* deck\n.end\n")
+
+
+
+
+def plot_windows():
+    """ROUTES of scripts/test_pin_plot.py, read without importing it (it needs matplotlib)."""
+    tree = ast.parse((ROOT / "scripts/test_pin_plot.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and [target.id for target in node.targets] == ["ROUTES"]:
+            return {(round(start * 1e6, 3), round(stop * 1e6, 3))
+                    for start, stop, _ in ast.literal_eval(node.value).values()}
+    raise AssertionError("scripts/test_pin_plot.py has no ROUTES")
+
+
+def test_plot_and_standin_follow_the_deck():
+    """The test-pin plot's windows are the deck's sweep windows, and the
+    stand-in switches its routes where the deck's last three frames end."""
+    deck = (ROOT / "benches/test_mode.sp").read_text()
+    windows = {(float(start), float(stop)) for start, stop in
+               re.findall(r"^meas tran \w+_(?:high|low) \w+ v\(atest\) from=([0-9.]+)u to=([0-9.]+)u$",
+                          deck, re.M)}
+    assert len(windows) == 2 and plot_windows() == windows
+    standin = (ROOT / "tests/cases/test_mode_standin.sp").read_text()
+    for start_us, _, _, count in serial_frames.FRAMES[-3:]:
+        end_ns = start_us * 1000 + count * serial_frames.PERIOD_NS + serial_frames.PERIOD_NS // 2
+        assert f"{(end_ns + serial_frames.EDGE_NS) / 1000:g}u" in standin, start_us
