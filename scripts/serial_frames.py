@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the serial-port stimulus of benches/test_mode.sp between its frame markers."""
+"""Write the serial-port stimulus of the test-mode benches between their frame markers."""
 
 import argparse
 import sys
@@ -20,6 +20,20 @@ FRAMES = [
     (688, KEY, 0b00, 18),
 ]
 
+# the frame of benches/test_settle.sp: route 01 on the port, and on a second
+# SDI alone the same frame with route 10, which the deck joins in its place
+SETTLE_US = 30
+SETTLE_PORTS = [
+    ("", [(SETTLE_US, KEY, 0b01, 18)], ("CSN", "SCK", "SDI")),
+    ("_TAIL", [(SETTLE_US, KEY, 0b10, 18)], ("SDI",)),
+]
+
+# each deck's serial sources: the suffix of their nets, the frames, and the nets written
+DECKS = {
+    "benches/test_mode.sp": [("", FRAMES, ("CSN", "SCK", "SDI"))],
+    "benches/test_settle.sp": SETTLE_PORTS,
+}
+
 
 def frame_bits(key, route, count):
     """MSB first: the key, the route, then zeros past 18 bits; a short frame stops early."""
@@ -39,7 +53,8 @@ def pwl(points):
     return lines
 
 
-def stimulus(frames):
+def stimulus(frames, suffix="", nets=("CSN", "SCK", "SDI")):
+    """Sources of one serial port, its nets named CSN, SCK and SDI with the suffix."""
     csn = [(0, 1)]
     sck = [(0, 0)]
     sdi = [(0, 0)]
@@ -58,32 +73,41 @@ def stimulus(frames):
         if sdi[-1][1]:
             sdi += [(end, 1), (end + EDGE_NS, 0)]
 
-    lines = [BEGIN]
+    lines = []
     for name, points in (("CSN", csn), ("SCK", sck), ("SDI", sdi)):
-        lines.append(f"V{name} {name}S 0 pwl(")
+        if name not in nets:
+            continue
+        net = name + suffix
+        lines.append(f"V{net} {net}S 0 pwl(")
         lines += pwl(points)
         lines.append("+ )")
-        lines.append(f"R{name} {name}S {name} 100")
-    lines.append(END)
+        lines.append(f"R{net} {net}S {net} 100")
     return lines
 
 
-def rewrite(deck_text):
+def rewrite(deck_text, ports):
     lines = deck_text.splitlines()
     if lines.count(BEGIN) != 1 or lines.count(END) != 1:
         raise SystemExit("the deck must hold the frame markers exactly once")
     first, last = lines.index(BEGIN), lines.index(END)
     if last < first:
         raise SystemExit("the end marker comes before the begin marker")
-    return "\n".join(lines[:first] + stimulus(FRAMES) + lines[last + 1:]) + "\n"
+    block = [BEGIN]
+    for suffix, frames, nets in ports:
+        block += stimulus(frames, suffix, nets)
+    block.append(END)
+    return "\n".join(lines[:first] + block + lines[last + 1:]) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", nargs="?", default="benches/test_mode.sp")
+    parser.add_argument("decks", nargs="*", default=list(DECKS), help="decks to rewrite, of " + ", ".join(DECKS))
     args = parser.parse_args()
-    path = Path(args.deck)
-    path.write_text(rewrite(path.read_text()))
+    for deck in args.decks:
+        if deck not in DECKS:
+            raise SystemExit(f"serial_frames: no frames for {deck}")
+        path = Path(deck)
+        path.write_text(rewrite(path.read_text(), DECKS[deck]))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Serial stimulus of the test-mode bench."""
+"""Serial stimulus of the test-mode benches."""
 
 import ast
 import re
@@ -42,14 +42,28 @@ def test_edges_in_order():
     assert csn[2] == (1002.0, "0") and rising[0] > 1002 and rising[-1] < csn[-2][0]
 
 
-def test_deck_is_current():
-    deck = (ROOT / "benches/test_mode.sp").read_text()
-    assert serial_frames.rewrite(deck) == deck
+@pytest.mark.parametrize("deck", sorted(serial_frames.DECKS))
+def test_deck_is_current(deck):
+    text = (ROOT / deck).read_text()
+    assert serial_frames.rewrite(text, serial_frames.DECKS[deck]) == text
 
 
 def test_deck_without_markers_fails():
     with pytest.raises(SystemExit):
-        serial_frames.rewrite("* deck\n.end\n")
+        serial_frames.rewrite("* deck\n.end\n", serial_frames.DECKS["benches/test_mode.sp"])
+
+
+def test_settling_frames_differ_only_in_route():
+    """The settling bench's second SDI sends the port's frame, but for the route."""
+    (_, [steer], _), (_, [tail], nets) = serial_frames.SETTLE_PORTS
+    assert steer[:2] == tail[:2] and steer[3:] == tail[3:]
+    assert (steer[2], tail[2]) == (0b01, 0b10) and nets == ("SDI",)
+    sdi = points(serial_frames.stimulus([steer]), "SDI")
+    sdi_tail = points(serial_frames.stimulus([tail], "_TAIL", ("SDI",)), "SDI_TAIL")
+    # the two differ only after the 17th bit is set, 16 periods into the frame
+    change = steer[0] * 1000 + 16 * serial_frames.PERIOD_NS
+    assert [p for p in sdi if p[0] < change] == [p for p in sdi_tail if p[0] < change]
+    assert sdi != sdi_tail
 
 
 
