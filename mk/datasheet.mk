@@ -1,6 +1,6 @@
 # datasheet figures at the sign-off corners, run outside CI; results and plots are committed
 
-DATASHEET_BENCHES := gm cmrr range step overload response noise_density
+DATASHEET_BENCHES := gm cmrr range step overload response noise_density test_settle
 DATASHEET_RUN := signoff sim datasheet/characterize.toml $(DATASHEET_BENCHES) -j 2 --out build/datasheet
 
 .PHONY: characterize datasheet-plots test-pin-plot

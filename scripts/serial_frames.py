@@ -20,7 +20,7 @@ FRAMES = [
     (688, KEY, 0b00, 18),
 ]
 
-# the frame of benches/test_settle.sp: route 01 on the port, and on a second
+# the frame of benches/datasheet/test_settle.sp: route 01 on the port, and on a second
 # SDI alone the same frame with route 10, which the deck joins in its place
 SETTLE_US = 30
 SETTLE_PORTS = [
@@ -31,7 +31,7 @@ SETTLE_PORTS = [
 # each deck's serial sources: the suffix of their nets, the frames, and the nets written
 DECKS = {
     "benches/test_mode.sp": [("", FRAMES, ("CSN", "SCK", "SDI"))],
-    "benches/test_settle.sp": SETTLE_PORTS,
+    "benches/datasheet/test_settle.sp": SETTLE_PORTS,
 }
 
 

@@ -17,7 +17,7 @@ STANDIN = Path(__file__).resolve().parent / "cases" / "test_settle_standin.sp"
 
 
 def run(tmp_path, **params):
-    return run_bench(tmp_path, "test_settle.sp", STANDIN, **params)
+    return run_bench(tmp_path, "datasheet/test_settle.sp", STANDIN, **params)
 
 
 def test_each_case_reads_its_own_route_and_level(tmp_path):

@@ -131,7 +131,7 @@ make test        # tests of the measurement and netlist scripts
 
 The benches are plain ngspice decks in benches/, one for each row of the specification or group of rows. benches/gm.sp reads gm from one transient over common mode (doc/gm_bench.md). benches/margin.sp prints, over common mode and over output level at every corner, the smallest saturation margin of a core device and of an output-stage or bias device with their names, the loop residual, the monitor-to-tail ratio and the follower's offset shift; it runs the core's schematic, since device probes do not reach an extracted netlist, so these figures stay out of the gm bench, which runs the extracted core. The second range has its own benches: benches/subunity.sp on the leaf alone (ratio of RIN to RF over 30 seeds, gate resistances, INP leakage), benches/subunity_function.sp on the whole circuit from power-up (gain error at the four gains over the input range, and INP current in the first range), benches/subunity_thd.sp, benches/subunity_stability.sp (phase margin by double injection and closed-loop bandwidth) and benches/range_change.sp (settling after changes of range under a 10 kHz sine).
 
-`make logic` runs the Icarus testbench and the reset test of testctl on its RTL and on the synthesised netlist, and `make flow` takes testctl through the stock OpenROAD flow at the slow and fast corners (doc/testctl.md). benches/test_mode.sp enters the key over the serial port on the whole circuit and sweeps the common mode on both test routes. benches/test_settle.sp selects each route once with ATEST at VSS, as after power-up, and INP held at 0.1 V or at VDD-0.1 V, and prints the time ATEST takes to settle in each case.
+`make logic` runs the Icarus testbench and the reset test of testctl on its RTL and on the synthesised netlist, and `make flow` takes testctl through the stock OpenROAD flow at the slow and fast corners (doc/testctl.md). benches/test_mode.sp enters the key over the serial port on the whole circuit and sweeps the common mode on both test routes. benches/datasheet/test_settle.sp, run by `make characterize`, selects each route once with ATEST at VSS, as after power-up, and INP held at 0.1 V or at VDD-0.1 V, and prints the time ATEST takes to settle in each case.
 
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives that the sign-off corners leave out, and writes crossings/results.md. It takes about a minute on 8 cores and is not part of CI.
 
