@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. R53 is a supply case found on the circuit with the second range, R54 a case in the documents and R55 one in the test-mode bench. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
+The plan was reviewed before any design work by working concrete cases through it, and a second review of the plan added two cases (R16 and R17). A review of the first circuit, simulated at the three corners with fixed mismatch seeds, added R18 to R36. A review of the first release added R37 to R43, and a review of the plan for the gain range below unity added R44 to R52. R53 is a supply case found on the circuit with the second range, R54 a case in the documents, and R55 and R56 cases of the test pin's benches and datasheet. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from ``signoff run signoff/amprailgain.toml`` on the schematic netlists unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,8 @@ The plan was reviewed before any design work by working concrete cases through i
      - minor
      - Each route holds 80 us, then sweeps in 240 us.
      - test_mode bench, row test_mode_transition.
+   * - R56
+     - The datasheet's wait after selecting a route missed the VTAIL route selected with ATEST at VSS, where only the tail monitor's current charges the pin.
+     - minor
+     - The wait is the longest of four selections from VSS.
+     - test_settle bench, make characterize.

@@ -11,14 +11,15 @@ These are the figures of the whole amplifier that no row of the specification gi
 | overload | benches/datasheet/overload.sp | OUT driven into either rail for 10 us at gain 8 (INP 0.3 V from VREF) and gain 1 (INP at VSS or VDD) |
 | response | benches/datasheet/response.sp | gain 1 at 0.1 V, VDD/2 and VDD-0.1 V, gains 2, 4 and 8 at VDD/2, with AC on INP and then on VDD |
 | noise_density | benches/datasheet/noise_density.sp | gain 8 at VDD/2, 10 Hz to 1 MHz, referred to the input by the gain at the pins |
+| test_settle | benches/datasheet/test_settle.sp | gain 8 asked for, 100 pF on ATEST, each test route selected by one frame with ATEST at VSS and INP held at 0.1 V or at VDD-0.1 V |
 
-CMRR is the span of common mode over the largest change of the offset (OUT - INP) across it, with VREF at the common mode so that no current flows in the load. PSRR is referred to the input, the closed-loop gain over the gain from VDD to OUT. The input range is the lowest and highest INP at gain 1, and the output swing the lowest and highest OUT at gain 8, between which the slope of OUT against INP over 25 mV of OUT stays within 1 % of the gain, the criterion of the function row. Settling is to 0.1 % of the step, and overload recovery is the time from the input's return until OUT stays within 1 % of the step back to its final value. Slew rate is read between 20 % and 80 % of the gain 1 step.
+CMRR is the span of common mode over the largest change of the offset (OUT - INP) across it, with VREF at the common mode so that no current flows in the load. PSRR is referred to the input, the closed-loop gain over the gain from VDD to OUT. The input range is the lowest and highest INP at gain 1, and the output swing the lowest and highest OUT at gain 8, between which the slope of OUT against INP over 25 mV of OUT stays within 1 % of the gain, the criterion of the function row. Settling is to 0.1 % of the step, and overload recovery is the time from the input's return until OUT stays within 1 % of the step back to its final value. Slew rate is read between 20 % and 80 % of the gain 1 step. The test pin's settling is the time from CSN rising at the end of the frame until ATEST stays within 5 mV of its value at the end of the run, 128 us later.
 
 The Netlist and Status columns are the sign-off command's wording, which reads "schematic" whenever any block of a deck comes from its schematic. The core is the extracted one in every run here.
 
 ## Results
 
-Written by scripts/datasheet_table.py from `signoff sim datasheet/characterize.toml gm cmrr range step overload response noise_density -j 2 --out build/datasheet`, run on 2026-12-26 16:38 UTC at commit b3b7aec (clean).
+Written by scripts/datasheet_table.py from `signoff sim datasheet/characterize.toml gm cmrr range step overload response noise_density test_settle -j 6 --out build/datasheet`, run on 2026-12-27 04:45 UTC at commit 8dfd9ab (clean).
 
 The first table gives the worst of each figure over the corners. Every row is a stretch row, which gates nothing, and a bound is shown only where the specification gives one.
 
@@ -54,6 +55,10 @@ The first table gives the worst of each figure over the corners. Every row is a 
 | input noise density at gain 8, 1 kHz | no limit | 36.82 | nV/rtHz | tt | 36.82 | 37.73 | measured on the schematic (stretch) |
 | input noise density at gain 8, 10 kHz | at most 40 | 23.75 | nV/rtHz | ff_hot | 22.26 | 23.75 | met on the schematic (stretch) |
 | input noise at gain 8, 10 Hz to 10 kHz, rms | no limit | 3.458 | uV | tt | 3.458 | 3.588 | measured on the schematic (stretch) |
+| ATEST settling to 5 mV after the VSTEER route is selected with ATEST at VSS, INP at 0.1 V, 100 pF on ATEST | no limit | 26.863 | us | tt | 24.905 | 28.425 | measured on the schematic (stretch) |
+| the same, VSTEER route, INP at VDD-0.1 V | no limit | 26.878 | us | tt | 23.798 | 28.913 | measured on the schematic (stretch) |
+| the same, VTAIL route, INP at 0.1 V | no limit | 74.383 | us | tt | 66.368 | 84.923 | measured on the schematic (stretch) |
+| the same, VTAIL route, INP at VDD-0.1 V | no limit | 46.584 | us | tt | 43.92 | 50.35 | measured on the schematic (stretch) |
 
 ### At each corner
 
@@ -89,6 +94,10 @@ The first table gives the worst of each figure over the corners. Every row is a 
 | noise_1k | 36.82 | 37.71 | 37.73 | nV/rtHz | schematic |
 | noise_10k | 22.89 | 22.26 | 23.75 | nV/rtHz | schematic |
 | noise_rms | 3.458 | 3.47 | 3.588 | uV | schematic |
+| test_settle_steer_low | 26.8632 | 28.4247 | 24.9053 | us | schematic |
+| test_settle_steer_high | 26.878 | 28.9126 | 23.7978 | us | schematic |
+| test_settle_tail_low | 74.3832 | 84.9232 | 66.3684 | us | schematic |
+| test_settle_tail_high | 46.5839 | 50.3502 | 43.9199 | us | schematic |
 
 ### Every figure printed
 
@@ -99,6 +108,13 @@ The first table gives the worst of each figure over the corners. Every row is a 
 | gm | mid_us | 342.162 | 307.64 | 388.255 |
 | gm | min_us | 340.055 | 298.104 | 388.242 |
 | gm | max_us | 345.712 | 313.671 | 397.521 |
+| test_settle | steer_low_settle_us | 26.8632 | 28.4247 | 24.9053 |
+| test_settle | steer_high_settle_us | 26.878 | 28.9126 | 23.7978 |
+| test_settle | tail_high_settle_us | 46.5839 | 50.3502 | 43.9199 |
+| test_settle | tail_low_settle_us | 74.3832 | 84.9232 | 66.3684 |
+| test_settle | settle_worst_us | 74.3832 | 84.9232 | 66.3684 |
+| test_settle | drift_worst_mv | 0.0432 | 0.1315 | 0.0175 |
+| test_settle | trace_worst_mv | 0.001 | 0.0002 | 0 |
 | cmrr | cmrr_db | 73.96 | 86.24 | 67.96 |
 | cmrr | cmrr_local_min_db | 57.66 | 71.91 | 52.94 |
 | cmrr | cmrr_local_min_cm_v | 0.35 | 0.4106 | 0.3472 |

@@ -113,7 +113,7 @@ The supply current row is the worst over common mode 0.1 V to VDD - 0.1 V in ste
 
 ## Further figures
 
-These figures are not rows of the specification. They come from `make characterize` (datasheet/characterize.toml, benches in benches/datasheet/), run on 2026-12-26 at commit b3b7aec, which wrote datasheet/results.md with the value at each corner. The core is extracted and the other blocks are schematics, as in the sign-off. The table gives the worst over the three corners. Start-up time is the startup row in the table above.
+These figures are not rows of the specification. They come from `make characterize` (datasheet/characterize.toml, benches in benches/datasheet/), run on 2026-12-27 at commit 8dfd9ab, which wrote datasheet/results.md with the value at each corner. The core is extracted and the other blocks are schematics, as in the sign-off. The table gives the worst over the three corners. Start-up time is the startup row in the table above.
 
 | Parameter | Worst | Unit | Corner | Conditions |
 |---|---|---|---|---|
@@ -131,12 +131,13 @@ These figures are not rows of the specification. They come from `make characteri
 | Output swing at gain 8 | 0.108 to VDD-0.249 | V | ff_hot | local gain within 1 % into 10 kOhm, on a ramp |
 | Closed-loop -3 dB bandwidth, gain 1 / 8 | 2505 / 329 | kHz | ss_cold | mid-supply, no peaking above 0.04 dB at any gain |
 | Noise, 10 Hz to 10 kHz, gain 8 | 3.59 | uV rms | ff_hot | input-referred |
+| Test-pin settling after a route is selected | 84.9 | us | ss_cold | VTAIL route selected with ATEST at VSS and INP at 0.1 V, to within 5 mV, 100 pF on ATEST |
 
 The output swing is read from a ramp of about 14 mV/us at OUT, by the slope over each 25 mV of OUT, which is stricter than the function row's gain error between levels held for 8 us. With OUT held at each level the gain holds nearer the rail: in a DC sweep of a scratch copy of the range deck at tt (from this run, not kept), the slope at gain 8 stays within 0.03 % of 8 from OUT = 1.56 V up to VDD - 0.1 V and within 0.1 % up to VDD - 0.04 V. On the ramp the output falls further behind as it nears the top rail. This is consistent with the open-loop gain at signal frequencies falling there: in an AC sweep of a scratch copy of the openloop deck at tt (from the sign-off run at 448b754, not kept), with the common mode at VREF, it is 70 dB at 1 kHz with OUT at VREF and 63 dB with OUT at VDD - 0.1 V, against 90 dB at 0.1 Hz. The same ramp ten times slower read a slope 2.9 % below 8 over the 25 mV above VDD - 0.09 V.
 
 ## Curves
 
-The curves are drawn by scripts/datasheet_plots.py from the `make characterize` run named above (2026-12-26 16:38 UTC, commit b3b7aec), the THD sweep from the model as its caption says, and the test-pin curve by scripts/test_pin_plot.py from the sign-off run at e9229bb (2026-12-26 22:38 UTC), the same run as the table of every row. Each footer gives the command and the time of its run.
+The curves are drawn by scripts/datasheet_plots.py from the `make characterize` run at b3b7aec (2026-12-26 16:38 UTC), whose figures datasheet/results.md shows to be the same, line for line, as those of the run named above for every bench that the two share, the THD sweep from the model as its caption says, and the test-pin curve by scripts/test_pin_plot.py from the sign-off run at e9229bb (2026-12-26 22:38 UTC), the same run as the table of every row. Each footer gives the command and the time of its run.
 
 ![total input gm against common mode at the three corners](datasheet_gm.png)
 
@@ -163,7 +164,18 @@ The test logic (testctl) decodes G2 G1 G0 into one gate of the gain string, or i
 | 10 | test mode, VTAIL on ATEST | 1 | VTAIL |
 | 11 | reserved, ignored | unchanged | unchanged |
 
-For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower in the first range whatever G2, G1 and G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other. VTAIL sits 81 to 121 mV below its mid-range level at INP = 0.1 V, where the N pair starves, and 29 to 47 mV above it at VDD-0.1 V, where the N pair takes the added current, the smaller figure at ss_cold and the larger at ff_hot. After a route is selected, ATEST takes up to 30.2 us to settle with 100 pF on it (to within 5 mV of its held value; VTAIL route at ff_hot in the sign-off run at e9229bb, which draws the curve), so a tester waits that long before reading it. The curve sweeps INP over the range in 240 us, 6.7 mV/us at 1.8 V, after a hold of 80 us at the sweep's start. VTAIL is slow with 100 pF on it, so a faster sweep reads its swing short: in scratch runs of the test_mode bench at tt before its times were chosen (not kept), 27 mV/us read 108 mV and 3.3 mV/us 137 mV, against 136 mV here. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
+For example, routing VSTEER sends 1010 0011 0101 1100 01. In test mode the amplifier is a follower in the first range whatever G2, G1 and G0 say, so a tester can sweep INP over the common-mode range and watch ATEST. VSTEER is the control voltage of the steering pair, which divides the added tail current between the N and P pairs, and VTAIL is the diode voltage of the N tail monitor, which follows the N tail current. In the test-pin curve above, VSTEER moves most below about 0.5 V and above about VDD-0.5 V, where one pair starves and the loop moves the added current to the other. VTAIL sits 81 to 121 mV below its mid-range level at INP = 0.1 V, where the N pair starves, and 29 to 47 mV above it at VDD-0.1 V, where the N pair takes the added current, the smaller figure at ss_cold and the larger at ff_hot. After a route is selected, ATEST takes up to 84.9 us to settle with 100 pF on it, to within 5 mV of its held value, so a tester waits that long before reading it. The slowest case is the VTAIL route selected with ATEST at VSS and INP at 0.1 V: ATEST starts below VTAIL, so the diode of the N tail monitor is off and only the monitor's mirrored current charges the pin, and that current is least where the N pair starves. The table below gives each case. The curve sweeps INP over the range in 240 us, 6.7 mV/us at 1.8 V, after a hold of 80 us at the sweep's start. VTAIL is slow with 100 pF on it, so a faster sweep reads its swing short: in scratch runs of the test_mode bench at tt before its times were chosen (not kept), 27 mV/us read 108 mV and 3.3 mV/us 137 mV, against 136 mV here. The test_mode rows check both routes on the transistors with 100 pF on ATEST, and that a wrong key and a 19-bit frame leave OUT and the gain alone.
+
+Time from CSN rising at the end of the frame until ATEST stays within 5 mV of its held value, with 100 pF on ATEST. The test_settle rows come from the `make characterize` run named under Further figures (2026-12-27 04:45 UTC, commit 8dfd9ab), which selects each route once with ATEST at VSS, as after power-up; the test_mode rows from the sign-off run at e9229bb, which draws the curve.
+
+| Route | ATEST when selected | INP | tt | ss_cold | ff_hot | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| VSTEER | VSS | 0.1 V | 26.9 | 28.4 | 24.9 | us | test_settle |
+| VSTEER | VSS | VDD-0.1 V | 26.9 | 28.9 | 23.8 | us | test_settle |
+| VTAIL | VSS | 0.1 V | 74.4 | 84.9 | 66.4 | us | test_settle |
+| VTAIL | VSS | VDD-0.1 V | 46.6 | 50.4 | 43.9 | us | test_settle |
+| VSTEER | VSS | VREF + 50 mV, ramped to 0.1 V by 4.2 us after CSN rising | 26.3 | 28.0 | 24.1 | us | test_mode |
+| VTAIL | VSTEER's level, above VTAIL | VDD-0.1 V | 28.8 | 27.1 | 30.2 | us | test_mode |
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
