@@ -8,6 +8,7 @@ from pathlib import Path
 KEY = 0xA35C
 PERIOD_NS = 100
 EDGE_NS = 2
+NETS = ("CSN", "SCK", "SDI")
 BEGIN = "* serial frames: written by scripts/serial_frames.py, do not edit by hand"
 END = "* end of serial frames"
 
@@ -24,13 +25,13 @@ FRAMES = [
 # SDI alone the same frame with route 10, which the deck joins in its place
 SETTLE_US = 30
 SETTLE_PORTS = [
-    ("", [(SETTLE_US, KEY, 0b01, 18)], ("CSN", "SCK", "SDI")),
+    ("", [(SETTLE_US, KEY, 0b01, 18)], NETS),
     ("_TAIL", [(SETTLE_US, KEY, 0b10, 18)], ("SDI",)),
 ]
 
 # each deck's serial sources: the suffix of their nets, the frames, and the nets written
 DECKS = {
-    "benches/test_mode.sp": [("", FRAMES, ("CSN", "SCK", "SDI"))],
+    "benches/test_mode.sp": [("", FRAMES, NETS)],
     "benches/datasheet/test_settle.sp": SETTLE_PORTS,
 }
 
@@ -53,8 +54,8 @@ def pwl(points):
     return lines
 
 
-def stimulus(frames, suffix="", nets=("CSN", "SCK", "SDI")):
-    """Sources of one serial port, its nets named CSN, SCK and SDI with the suffix."""
+def stimulus(frames, suffix="", nets=NETS):
+    """Sources of one serial port for the nets asked for, named CSN, SCK and SDI with the suffix."""
     csn = [(0, 1)]
     sck = [(0, 0)]
     sdi = [(0, 0)]
