@@ -8,6 +8,8 @@ from pathlib import Path
 KEY = 0xA35C
 PERIOD_NS = 100
 EDGE_NS = 2
+# SDI takes each bit this long after its period starts
+SDI_NS = 5
 NETS = ("CSN", "SCK", "SDI")
 BEGIN = "* serial frames: written by scripts/serial_frames.py, do not edit by hand"
 END = "* end of serial frames"
@@ -54,6 +56,11 @@ def pwl(points):
     return lines
 
 
+def frame_end_ns(start_us, count):
+    """When CSN starts to rise after a frame of COUNT bits: half a period after its last SCK fall."""
+    return start_us * 1000 + count * PERIOD_NS + PERIOD_NS // 2
+
+
 def stimulus(frames, suffix="", nets=NETS):
     """Sources of one serial port for the nets asked for, named CSN, SCK and SDI with the suffix."""
     csn = [(0, 1)]
@@ -63,13 +70,13 @@ def stimulus(frames, suffix="", nets=NETS):
         start = start_us * 1000
         csn += [(start, 1), (start + EDGE_NS, 0)]
         for index, bit in enumerate(frame_bits(key, route, count)):
-            change = start + index * PERIOD_NS + 5
+            change = start + index * PERIOD_NS + SDI_NS
             if bit != sdi[-1][1]:
                 sdi += [(change, sdi[-1][1]), (change + EDGE_NS, bit)]
             rise = start + index * PERIOD_NS + PERIOD_NS // 2
             fall = start + (index + 1) * PERIOD_NS
             sck += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
-        end = start + count * PERIOD_NS + PERIOD_NS // 2
+        end = frame_end_ns(start_us, count)
         csn += [(end, 0), (end + EDGE_NS, 1)]
         if sdi[-1][1]:
             sdi += [(end, 1), (end + EDGE_NS, 0)]

@@ -88,7 +88,7 @@ def test_plot_and_standin_follow_the_deck():
     assert len(windows) == 2 and plot_windows() == windows
     standin = (ROOT / "tests/cases/test_mode_standin.sp").read_text()
     for start_us, _, _, count in serial_frames.FRAMES[-3:]:
-        end_ns = start_us * 1000 + count * serial_frames.PERIOD_NS + serial_frames.PERIOD_NS // 2
+        end_ns = serial_frames.frame_end_ns(start_us, count)
         assert f"{(end_ns + serial_frames.EDGE_NS) / 1000:g}u" in standin, start_us
 
 
@@ -96,13 +96,12 @@ def test_settling_bench_and_standin_follow_the_frame():
     """The settling bench measures from CSN rising at the end of its frame,
     and the stand-in switches there and samples the frame's 17th bit."""
     start_us, _, _, count = serial_frames.SETTLE_PORTS[0][1][0]
-    end_ns = start_us * 1000 + count * serial_frames.PERIOD_NS + serial_frames.PERIOD_NS // 2
-    rising = f"{(end_ns + serial_frames.EDGE_NS) / 1000:g}u"
+    rising = f"{(serial_frames.frame_end_ns(start_us, count) + serial_frames.EDGE_NS) / 1000:g}u"
     deck = (ROOT / "benches/datasheet/test_settle.sp").read_text()
     assert deck.count(f"from={rising}") == 4 and deck.count(f"- {rising})") == 4
     standin = (ROOT / "tests/cases/test_settle_standin.sp").read_text()
     assert standin.count(f"{rising} 0 ") == 1 and standin.count(f"{rising} 1 ") == 1
-    bit_set = start_us * 1000 + 16 * serial_frames.PERIOD_NS + 5 + serial_frames.EDGE_NS
+    bit_set = start_us * 1000 + 16 * serial_frames.PERIOD_NS + serial_frames.SDI_NS + serial_frames.EDGE_NS
     window = re.search(r"^VW W VSS pwl\(0 0 ([0-9.]+)u 0 [0-9.]+u 1 ([0-9.]+)u 1", standin, re.M)
     assert bit_set < float(window.group(1)) * 1000 < float(window.group(2)) * 1000 < bit_set + 98
 
